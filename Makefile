@@ -1,0 +1,46 @@
+NGSPICE_SHARE ?= $(abspath $(dir $(shell command -v ngspice))/../share/ngspice)
+CONFIGS := $(wildcard signoff/*.toml)
+LIMITS := $(wildcard signoff/*.limits.toml)
+COSIM := build/cosim
+
+.PHONY: all cosim test signoff check convert dac-rules clean
+
+all: cosim
+
+# LOGIC FOR D_COSIM
+# vlnggen names its library after a .v argument and reads bit i of a port with
+# (1 << i), which is wrong past bit 31, so it gets a link and a patched shim.
+cosim: $(COSIM)/sar_cosim.so
+
+$(COSIM)/shim/verilator_shim.cpp: $(NGSPICE_SHARE)/scripts/src/verilator_shim.cpp
+	mkdir -p $(COSIM)/shim
+	cp -r $(NGSPICE_SHARE)/scripts/src/ngspice $(NGSPICE_SHARE)/scripts/src/verilator_main.cpp $(COSIM)/shim/
+	sed 's/(1 << /(1ULL << /g' $< > $@
+
+$(COSIM)/sar_cosim.so: rtl/sar_cosim.sv rtl/sar_logic.sv $(COSIM)/shim/verilator_shim.cpp
+	rm -rf $(COSIM)/sar_cosim_obj_dir $@
+	ln -sf ../../rtl/sar_cosim.sv $(COSIM)/sar_cosim.v
+	echo "setcs sourcepath = ( $(abspath $(COSIM)/shim) \$$sourcepath )" > $(COSIM)/.spiceinit
+	cd $(COSIM) && ngspice vlnggen sar_cosim.v ../../rtl/sar_logic.sv > vlnggen.log 2>&1 || (tail -20 vlnggen.log; false)
+	test -f $@ || (tail -20 $(COSIM)/vlnggen.log; false)
+
+# TESTS AND SIGN-OFF
+test:
+	python3 -m pytest -q tests
+
+signoff: all
+	@for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
+		echo "== signoff run $$config"; signoff run $$config || exit 1; \
+	done
+
+check: test signoff
+
+convert: all
+	signoff sim signoff/yelcap_sar.toml convert --corner tt
+
+# PARASITIC BOUNDS OF THE SPLIT DAC
+dac-rules:
+	python3 scripts/dac_sweep.py
+
+clean:
+	rm -rf build

@@ -1,0 +1,24 @@
+yelcap_sar supply and reference power at 1 MS/s
+
+.include converter_board.sp
+.include ../spice/yelcap_sar.spice
+.include ../spice/comparator.spice
+
+* INPUT
+* Codes near 300 and 700 alternate, so the DAC switches as in ordinary use.
+.param lsb={2.4/1024}
+.param vd0={(300-511.5)*lsb} vd1={(700-511.5)*lsb}
+Vinp vinp_source 0 pwl(0 {0.6+vd0/2} 1240n {0.6+vd0/2} 1250n {0.6+vd1/2} 2240n {0.6+vd1/2} 2250n {0.6+vd0/2})
+Vinn vinn_source 0 pwl(0 {0.6-vd0/2} 1240n {0.6-vd0/2} 1250n {0.6-vd1/2} 2240n {0.6-vd1/2} 2250n {0.6-vd0/2})
+
+.tran 0.5n 3.6u
+
+* AVERAGES OVER TWO WHOLE CONVERSIONS
+.meas tran avdd_current avg i(Vavdd) from=1.5u to=3.5u
+.meas tran dvdd_current avg i(Vdvdd) from=1.5u to=3.5u
+.meas tran vref_current avg i(Vref_board) from=1.5u to=3.5u
+.meas tran avdd_uw param='-avdd_current*vdd*1e6'
+.meas tran dvdd_uw param='-dvdd_current*dvdd*1e6'
+.meas tran vref_uw param='-vref_current*1.2*1e6'
+.meas tran analog_uw param='avdd_uw+dvdd_uw+vref_uw'
+.end

@@ -1,0 +1,33 @@
+"""Eight DC levels at four quarter-LSB offsets, run side by side, judged on the mean code of each level."""
+
+import os
+import sys
+from pathlib import Path
+
+import linearity
+import spicedeck
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "build/convert"))
+    deck = spicedeck.ROOT / "benches" / "convert.sp"
+    decks = {f"offset{index}": spicedeck.compose(deck, {"offset_lsb": offset})
+             for index, offset in enumerate(linearity.OFFSETS_LSB)}
+    logs = spicedeck.run(decks, folder)
+
+    codes = [linearity.parse_codes(logs[name]) for name in decks]
+    for offset, run in zip(linearity.OFFSETS_LSB, codes):
+        print(f"codes at {offset:+.3f} LSB: {' '.join(map(str, run))}")
+    result = linearity.two_point_fit(codes)
+    print("mean codes: " + " ".join(f"{mean:.2f}" for mean in result["mean_codes"]))
+    print("errors after the fit (LSB): " + " ".join(f"{error:+.3f}" for error in result["errors_lsb"]))
+    for name in ("max_error_lsb", "max_single_error_lsb", "offset_lsb", "gain_error_pct"):
+        print(f"{name} = {result[name]:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (linearity.MeasurementError, spicedeck.SimulationError) as error:
+        print(f"convert: {error}", file=sys.stderr)
+        sys.exit(1)

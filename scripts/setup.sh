@@ -1,0 +1,14 @@
+#!/usr/bin/env bash
+set -euo pipefail
+
+# The EDA tools and the PDK come with the machine. System packages and the
+# Python packages are installed here, and a missing tool stops the setup.
+export DEBIAN_FRONTEND=noninteractive
+apt-get update -qq
+apt-get install -y -qq --no-install-recommends make g++ > /dev/null
+python3 -m pip install -q --root-user-action=ignore -r "$(dirname "$0")/../requirements.txt"
+
+for tool in ngspice verilator yosys sta iverilog vvp signoff; do
+  command -v "$tool" > /dev/null || { echo "setup: $tool is not installed"; exit 1; }
+done
+[ -d "${PDK_ROOT:-}/sky130A" ] || { echo "setup: PDK_ROOT holds no sky130A"; exit 1; }
