@@ -3,7 +3,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 COSIM := build/cosim
 
-.PHONY: all cosim test signoff check convert dac-rules clean
+.PHONY: all cosim test signoff check convert dac-rules plots clean
 
 all: cosim
 
@@ -41,6 +41,11 @@ convert: all
 # PARASITIC BOUNDS OF THE SPLIT DAC
 dac-rules:
 	python3 scripts/dac_sweep.py
+
+# DATASHEET PLOTS
+# from the last whole signoff run
+plots:
+	python3 scripts/plot_linearity.py
 
 clean:
 	rm -rf build

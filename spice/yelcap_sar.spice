@@ -69,7 +69,8 @@ Xdata0_buffer data0_q dvss dvss dvdd dvdd data0 sky130_fd_sc_hd__buf_2
 Xvalid_buffer valid_q dvss dvss dvdd dvdd valid sky130_fd_sc_hd__buf_2
 
 * WIRE ESTIMATES
-* top_l wiring is counted inside dac_array, since the parasitic sweeps bound it there
+* top_l and the bottom-plate nets carry their wiring inside dac_array, where the
+* parasitic sweeps bound it
 Cw_top_m_p top_m_p avss 3f $ 30 um of met4 from switch and comparator to the array
 Cw_top_m_n top_m_n avss 3f $ 30 um of met4 from switch and comparator to the array
 Cw_track_a track_a dvss 10f $ 100 um of met2 to both switches

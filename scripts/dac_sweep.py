@@ -1,0 +1,458 @@
+#!/usr/bin/env python3
+"""Parasitic sweeps of the split DAC at tt and the layout rules that follow from them."""
+
+import argparse
+import concurrent.futures
+import math
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import dac_dnl  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "benches" / "dac_weights.sp"
+RUN_DIR = ROOT / "build" / "dac_sweep"
+RULES = ROOT / "layout" / "dac_rules.toml"
+PLOTS = ROOT / "doc" / "img"
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+MODELS = PDK_ROOT / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+KIT_CELLS = PDK_ROOT / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
+MAGIC_TECH = PDK_ROOT / "sky130A" / "libs.tech" / "magic" / "sky130A.tech"
+
+CORNER = {"name": "tt", "section": "tt", "vdd": 1.8, "dvdd": 1.8, "temp": 27}
+JOBS = 2
+RUN_TIMEOUT_S = 600
+
+# The kit's MIM figures (sw_cap_mim_ca, sw_cap_mim_dw): 2 fF/um2 on a side grown by 0.15 um
+UNIT_FF = 2.0 * (5 + 0.15) ** 2
+VREF = 1.2
+
+# Wire loads that the dac_array schematic already carries, and what sits on the
+# two top nodes in the bench besides them
+WIRE_TOP_L_FF = 3.8
+WIRE_TOP_M_FF = 6.0
+TOP_L_SIZING_FF = 4.8
+
+
+@dataclass(frozen=True)
+class Sweep:
+    param: str
+    title: str
+    between: str
+    values_ff: tuple
+    share_lsb: float
+
+
+# DNL SHARES
+# 0.14 LSB of DNL goes to parasitics. The net step at every 32nd code takes
+# 0.05 of it, split between the top_l load left over after the bridge sizing and
+# C_TT. The reserve is kept for what the sweeps do not cover.
+SWEEPS = (
+    Sweep("c_ts_l", "C_TS,l beyond the bridge sizing", "top_l to ground", (0, 0.5, 1, 1.5, 2, 3), 0.025),
+    Sweep("c_tt", "C_TT", "top_m to top_l", (0, 0.02, 0.04, 0.06, 0.08, 0.1), 0.025),
+    Sweep("c_tb_m", "C_TB on top_m", "top_m to bot5", (0, 0.02, 0.04, 0.06, 0.08, 0.1), 0.03),
+    Sweep("c_tb_l", "C_TB on top_l", "top_l to bot4", (0, 0.5, 1, 1.5, 2, 3), 0.03),
+    Sweep("c_bb", "C_BB", "bot9 to bot8", (0, 50, 100, 200, 400), 0.01),
+    Sweep("c_ts_m", "C_TS,m", "top_m to ground", (0, 20, 40, 60, 90, 120), 0.01),
+)
+RESERVE_LSB = 0.01
+PARASITIC_BUDGET_LSB = 0.14
+NET_STEP_LIMIT_LSB = 0.05
+TOP_M_LOAD_LIMIT_FF = 2 * UNIT_FF
+
+# LAYOUT ASSUMPTIONS
+TOP_WIDTH_UM = 0.4
+BOTTOM_WIDTH_UM = 0.3
+SHIELD_GAP_UM = 2.0
+BRIDGE_RUN_UM = 5.0
+VIA3_CUTS = 4
+CROSSING_SHARE = 0.5
+
+
+def parse_figures(text):
+    """Every 'name = number' line of an ngspice log, as a dict."""
+    figures = {}
+    for match in re.finditer(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$", text, re.MULTILINE):
+        try:
+            figures[match.group(1)] = float(match.group(2))
+        except ValueError:
+            continue
+    return figures
+
+
+def weights_from_log(text):
+    """Bit weights in mV, bit 0 first, from the log of one run of the deck."""
+    figures = parse_figures(text)
+    missing = [k for k in range(10) if f"weight{k}_mv" not in figures]
+    if missing:
+        raise ValueError(f"no weight for bits {missing} in the simulation log")
+    return [figures[f"weight{k}_mv"] for k in range(10)]
+
+
+def top_m_load_ff(weights):
+    """Capacitance on top_m besides the MSB array and the bridge path, from the MSB weight."""
+    total = 16 * UNIT_FF * VREF / (weights[9] * 1e-3)
+    return total - 32 * UNIT_FF
+
+
+# SIMULATION
+
+def kit_cell(name):
+    text = KIT_CELLS.read_text()
+    match = re.search(rf"^\.subckt {re.escape(name)} .*?^\.ends", text, re.MULTILINE | re.DOTALL)
+    if not match:
+        raise RuntimeError(f"{name} not found in {KIT_CELLS}")
+    return match.group(0) + "\n"
+
+
+def write_run(folder, param, value_ff, cells):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "kit_cells.spice").write_text(cells)
+    lines = [
+        f"* DAC weights at {CORNER['name']}, {param or 'no parasitic'} = {value_ff:g} fF",
+        f".lib {MODELS} {CORNER['section']}",
+        f".temp {CORNER['temp']}",
+        f".param vdd={CORNER['vdd']} dvdd={CORNER['dvdd']}",
+        ".include kit_cells.spice",
+        ".control",
+        "set num_threads=1",
+        ".endc",
+        f".include {DECK}",
+    ]
+    if param:
+        lines.append(f".param {param}={value_ff:g}f")
+    lines.append(".end")
+    (folder / "run.sp").write_text("\n".join(lines) + "\n")
+
+
+def simulate(folder):
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                            timeout=RUN_TIMEOUT_S, env=environment)
+    log = result.stdout + result.stderr
+    (folder / "run.log").write_text(log)
+    if result.returncode != 0:
+        raise RuntimeError(f"ngspice failed in {folder} (exit {result.returncode})")
+    return weights_from_log(log)
+
+
+def run_all(reuse=False):
+    cells = kit_cell("sky130_fd_sc_hd__buf_2")
+    jobs = {("base", 0.0): RUN_DIR / "base"}
+    for sweep in SWEEPS:
+        for index, value in enumerate(sweep.values_ff):
+            if value > 0:
+                jobs[(sweep.param, float(value))] = RUN_DIR / f"{sweep.param}_{index}"
+    if reuse:
+        return {key: weights_from_log((folder / "run.log").read_text()) for key, folder in jobs.items()}
+    for (param, value), folder in jobs.items():
+        write_run(folder, None if param == "base" else param, value, cells)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=JOBS) as pool:
+        futures = {key: pool.submit(simulate, folder) for key, folder in jobs.items()}
+        return {key: future.result() for key, future in futures.items()}
+
+
+# BOUNDS
+
+def bounds(results):
+    base = results[("base", 0.0)]
+    rows = []
+    for sweep in SWEEPS:
+        points = []
+        for value in sweep.values_ff:
+            weights = base if value == 0 else results[(sweep.param, float(value))]
+            code, change = dac_dnl.dnl_change(weights, base)
+            points.append({"value_ff": float(value), "code": code, "dnl_change_lsb": change,
+                           "net_step_lsb": dac_dnl.net_step(weights),
+                           "top_m_load_ff": top_m_load_ff(weights)})
+        values = [p["value_ff"] for p in points]
+        bound, reached = dac_dnl.crossing(values, [p["dnl_change_lsb"] for p in points], sweep.share_lsb)
+        slope = np.polyfit(values, [p["dnl_change_lsb"] for p in points], 1)[0]
+        row = {"sweep": sweep, "points": points, "bound_ff": bound, "reached": reached,
+               "slope_lsb_per_ff": float(slope), "limited_by": "DNL share"}
+        if sweep.param == "c_ts_m":
+            gain_bound, gain_reached = dac_dnl.crossing(
+                values, [p["top_m_load_ff"] for p in points], TOP_M_LOAD_LIMIT_FF)
+            row["gain_bound_ff"] = gain_bound
+            if gain_reached and gain_bound < bound:
+                row.update(bound_ff=gain_bound, reached=True, limited_by="top_m load of 2 Cu (gain)")
+        rows.append(row)
+    return base, rows
+
+
+# LAYOUT LIMITS FROM THE MAGIC TECH FILE
+
+def tech_figures(path=MAGIC_TECH):
+    """The nominal capacitance figures that the rules use (aF/um2, aF/um)."""
+    text = path.read_text()
+    wanted = {
+        "sidewall_m4": r"defaultsidewall\s+allm4\s+metal4\s+([\d.]+)\s+([\d.]+)",
+        "area_m4": r"defaultareacap\s+allm4\s+metal4\s+([\d.]+)",
+        "overlap_m4_m3": r"defaultoverlap\s+allm4\s+metal4\s+allm3\s+metal3\s+([\d.]+)",
+        "fringe_m4_onto_m3": r"defaultsideoverlap\s+allm4\s+metal4\s+allm3\s+metal3\s+([\d.]+)",
+        "fringe_m3_onto_m4": r"defaultsideoverlap\s+allm3\s+metal3\s+allm4\s+metal4\s+([\d.]+)",
+        "overlap_m4_m2": r"defaultoverlap\s+allm4\s+metal4\s+allm2\s+metal2\s+([\d.]+)",
+        "fringe_m4_onto_m2": r"defaultsideoverlap\s+allm4\s+metal4\s+allm2\s+metal2\s+([\d.]+)",
+        "fringe_m2_onto_m4": r"defaultsideoverlap\s+allm2\s+metal2\s+allm4\s+metal4\s+([\d.]+)",
+        "sidehalo": r"^\s*sidehalo\s+([\d.]+)",
+    }
+    figures = {}
+    for key, pattern in wanted.items():
+        match = re.search(pattern, text, re.MULTILINE)
+        if not match:
+            raise RuntimeError(f"{key} not found in {path}")
+        values = [float(g) for g in match.groups()]
+        figures[key] = values if len(values) > 1 else values[0]
+    return figures
+
+
+def fringe_fraction(overlap, near_um, far_um, halo_um):
+    """Share of an edge's fringe that lands on a strip from near to far (Magic's arctangent model)."""
+    multiplier = overlap * 0.02
+    far_um = min(far_um, halo_um)
+    if far_um <= near_um:
+        return 0.0
+    return 0.6366 * (math.atan(multiplier * far_um) - math.atan(multiplier * near_um))
+
+
+def lateral_af_per_um(tech, layer, gap_um):
+    """Top-net met4 strip beside a foreign plate on met3 (or wire on met2) at a lateral gap."""
+    overlap = tech[f"overlap_m4_{layer}"]
+    down = tech[f"fringe_m4_onto_{layer}"] * fringe_fraction(overlap, gap_um, gap_um + 100, tech["sidehalo"])
+    up = tech[f"fringe_{layer}_onto_m4"] * fringe_fraction(overlap, gap_um, gap_um + TOP_WIDTH_UM, tech["sidehalo"])
+    return down + up
+
+
+def crossing_af(tech):
+    """A top-net met4 wire crossing a met2 bottom net at right angles."""
+    halo = tech["sidehalo"]
+    area = tech["overlap_m4_m2"] * TOP_WIDTH_UM * BOTTOM_WIDTH_UM
+    top_edges = 2 * BOTTOM_WIDTH_UM * tech["fringe_m4_onto_m2"] * fringe_fraction(tech["overlap_m4_m2"], 0, halo, halo)
+    bottom_edges = 2 * TOP_WIDTH_UM * tech["fringe_m2_onto_m4"] * fringe_fraction(tech["overlap_m4_m2"], 0, halo, halo)
+    return area + top_edges + bottom_edges
+
+
+def layout_limits(rows, tech):
+    bound = {row["sweep"].param: row["bound_ff"] for row in rows}
+    sidewall, offset = tech["sidewall_m4"]
+    limits = {}
+
+    limits["top_gap_at_bridge_um"] = BRIDGE_RUN_UM * sidewall / (bound["c_tt"] * 1e3) - offset
+
+    per_um_shielded = tech["area_m4"] * TOP_WIDTH_UM + 2 * sidewall / (SHIELD_GAP_UM + offset)
+    limits["top_per_um_af"] = per_um_shielded
+    limits["top_l_longest_um"] = (WIRE_TOP_L_FF + bound["c_ts_l"]) * 1e3 / per_um_shielded
+    limits["top_l_tolerance_um"] = bound["c_ts_l"] * 1e3 / per_um_shielded
+    limits["top_m_longest_um"] = (WIRE_TOP_M_FF + bound["c_ts_m"]) * 1e3 / per_um_shielded
+
+    gaps = (0.5, 1.0, 2.0, 4.0, tech["sidehalo"])
+    limits["gaps_um"] = gaps
+    for net in ("m", "l"):
+        budget_af = bound[f"c_tb_{net}"] * 1e3
+        for layer in ("m3", "m2"):
+            runs = []
+            for gap in gaps:
+                per_um = lateral_af_per_um(tech, layer, gap)
+                runs.append((1 - CROSSING_SHARE) * budget_af / per_um if per_um > 0 else math.inf)
+            limits[f"top_{net}_run_beside_{layer}_um"] = runs
+        limits[f"top_{net}_crossings"] = int(CROSSING_SHARE * budget_af // crossing_af(tech))
+    limits["crossing_af"] = crossing_af(tech)
+    limits["lateral_m3_af_per_um"] = [lateral_af_per_um(tech, "m3", g) for g in gaps]
+    limits["lateral_m2_af_per_um"] = [lateral_af_per_um(tech, "m2", g) for g in gaps]
+    return limits
+
+
+# OUTPUT
+
+def number(value, digits=4):
+    if math.isinf(value):
+        return "inf"
+    return f"{value:.{digits}g}"
+
+
+def write_rules(base, rows, tech, limits, path=RULES):
+    sidewall, offset = tech["sidewall_m4"]
+    out = []
+    add = out.append
+    add("# Generated by scripts/dac_sweep.py. Do not edit: rerun `python3 scripts/dac_sweep.py`.")
+    add("# Bounds on the split DAC's parasitics from sweeps of the schematic DAC (drivers and kit")
+    add(f"# capacitors, one side) at {CORNER['name']}, and the layout limits that follow from them.")
+    add("")
+    add("[source]")
+    add('deck = "benches/dac_weights.sp"')
+    add(f'corner = "{CORNER["name"]}"')
+    add(f'models = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice {CORNER["section"]}"')
+    add(f'supply_v = {CORNER["vdd"]}')
+    add(f'temp_c = {CORNER["temp"]}')
+    add('tech = "$PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech"')
+    add(f"unit_ff = {number(UNIT_FF)}")
+    add('reading = "top_m 31 ns after each ctl edge, each bit set from the sampling code"')
+    add("")
+    add("# DNL BUDGET")
+    add("# Each parasitic's share is the largest change of DNL, at any code, that it may cause")
+    add("# on its own against the schematic with no added parasitic.")
+    add("[budget]")
+    add(f"parasitics_lsb = {PARASITIC_BUDGET_LSB}")
+    add(f"net_step_lsb = {NET_STEP_LIMIT_LSB}")
+    for row in rows:
+        add(f"{row['sweep'].param}_lsb = {row['sweep'].share_lsb}")
+    add(f"reserve_lsb = {RESERVE_LSB}")
+    add("")
+    add("# SCHEMATIC WITH NO ADDED PARASITIC")
+    code, worst = dac_dnl.worst_dnl(base)
+    add("[baseline]")
+    add("weights_mv = [" + ", ".join(f"{w:.6g}" for w in base) + "]  # bit 0 first")
+    add(f"lsb_mv = {dac_dnl.lsb(base):.6g}")
+    codes, steps = dac_dnl.split_steps(base)
+    add(f"step_at_32_lsb = {steps[0]:.4f}  # the bridge's own step")
+    add(f"net_step_lsb = {dac_dnl.net_step(base):.4f}  # furthest from 1 of every 32nd code, within 1 +/- {NET_STEP_LIMIT_LSB}")
+    add(f"worst_dnl_lsb = {worst:.4f}")
+    add(f"worst_dnl_code = {code}")
+    add(f"top_m_load_ff = {top_m_load_ff(base):.4g}  # besides the MSB array and the bridge path")
+    add("")
+    add("# BOUNDS")
+    add("# bound_ff is the largest added value whose DNL change stays within the share, taken")
+    add("# between sweep points as linear. reached = false means the sweep never met the share,")
+    add("# and the bound is then the last swept value.")
+    for row in rows:
+        sweep = row["sweep"]
+        add(f"[bound.{sweep.param}]")
+        add(f'name = "{sweep.title}"')
+        add(f'between = "{sweep.between}"')
+        add(f"bound_ff = {number(row['bound_ff'])}")
+        add(f"share_lsb = {sweep.share_lsb}")
+        add(f"reached = {'true' if row['reached'] else 'false'}")
+        add(f'limited_by = "{row["limited_by"]}"')
+        add(f"slope_lsb_per_ff = {number(row['slope_lsb_per_ff'])}")
+        if "gain_bound_ff" in row:
+            add(f"gain_bound_ff = {number(row['gain_bound_ff'])}  # top_m load reaches 2 Cu")
+        add(f"swept_ff = [{', '.join(number(p['value_ff']) for p in row['points'])}]")
+        changes = ", ".join(f"{p['dnl_change_lsb']:.4f}" for p in row["points"])
+        steps = ", ".join(f"{p['net_step_lsb']:.4f}" for p in row["points"])
+        add(f"dnl_change_lsb = [{changes}]")
+        add(f"net_step_lsb = [{steps}]")
+        add("")
+    add("# BRIDGE")
+    add(f"# The bridge is Cu (1 + C_TS,l/(31 Cu)) for {TOP_L_SIZING_FF} fF on top_l: the reset switch and")
+    add(f"# {WIRE_TOP_L_FF} fF of wiring and shield. After extraction it is sized again from the")
+    add("# extracted C_TS,l and C_TT, and the net step must then hold on its own.")
+    add("[bridge]")
+    add(f"top_l_sizing_ff = {TOP_L_SIZING_FF}")
+    add(f"top_l_tolerance_ff = {number(rows[0]['bound_ff'])}")
+    add(f"net_step_lsb = [{1 - NET_STEP_LIMIT_LSB}, {1 + NET_STEP_LIMIT_LSB}]")
+    add("")
+    add("# LAYOUT LIMITS")
+    add("# Figures from the nominal section of the Magic tech file, in aF/um2 and aF/um:")
+    add(f"#   met4 sidewall {sidewall} with offset {offset}: C/L = {sidewall}/(s + {offset}) at gap s")
+    add(f"#   met4 area {tech['area_m4']}; sidehalo {tech['sidehalo']} um, beyond which nothing is extracted")
+    add(f"#   met4 over met3: overlap {tech['overlap_m4_m3']}, fringe {tech['fringe_m4_onto_m3']} down and "
+        f"{tech['fringe_m3_onto_m4']} up")
+    add(f"#   met4 over met2: overlap {tech['overlap_m4_m2']}, fringe {tech['fringe_m4_onto_m2']} down and "
+        f"{tech['fringe_m2_onto_m4']} up")
+    add("# Magic spreads an edge's fringe over the layer beside it as 0.6366 (atan(k far) - atan(k near)),")
+    add("# k = 0.02 x overlap figure per um, near and far being the strip's distances from the edge.")
+    add(f"# Top nets are {TOP_WIDTH_UM} um wide and bottom nets {BOTTOM_WIDTH_UM} um.")
+    add("")
+    add("[layout.layers]")
+    add('top_nets = "met4, over their own units only"')
+    add('bottom_nets = "met2, under the array"')
+    add('shield = "met4, grounded, between top_m and top_l wiring"')
+    add('bridge = "drawn as a unit, among grounded dummies on all four sides, over a grounded met2 plate"')
+    add("dummy_rings = 1")
+    add(f"via3_cuts_per_unit = {VIA3_CUTS}  # every unit, the bridge and every dummy alike")
+    add("")
+    add("# top_m and top_l met4 side by side with no shield between may only meet at the")
+    add(f"# bridge, over at most {BRIDGE_RUN_UM} um. gap >= run x {sidewall} / C_TT - {offset}.")
+    add("[layout.top_m_to_top_l]")
+    add(f"parallel_run_um = {BRIDGE_RUN_UM}")
+    add(f"least_gap_um = {number(limits['top_gap_at_bridge_um'], 3)}")
+    add("")
+    add(f"# A top net between grounded shields {SHIELD_GAP_UM} um away on both sides carries")
+    add(f"# {tech['area_m4']} x {TOP_WIDTH_UM} + 2 x {sidewall}/({SHIELD_GAP_UM} + {offset}) = "
+        f"{limits['top_per_um_af']:.1f} aF/um. top_l is held to the wiring the bridge is sized for")
+    add("# within the C_TS,l tolerance, and top_m to its own wire load plus the C_TS,m bound.")
+    add("[layout.wire_length]")
+    add(f"width_um = {TOP_WIDTH_UM}")
+    add(f"shield_gap_um = {SHIELD_GAP_UM}")
+    add(f"af_per_um = {limits['top_per_um_af']:.1f}")
+    add(f"top_l_longest_um = {limits['top_l_longest_um']:.0f}")
+    add(f"top_l_tolerance_um = {limits['top_l_tolerance_um']:.0f}")
+    add(f"top_m_longest_um = {limits['top_m_longest_um']:.0f}")
+    add("")
+    add("# Half of each top net's C_TB bound goes to running beside foreign bottom plates (met3)")
+    add("# or bottom nets (met2), half to crossing bottom nets. The runs are the longest total")
+    add("# length at each lateral gap, with the coupling per um beside them. A crossing of a")
+    add("# bottom net costs crossing_af, so top_m crosses none. Coupling that every unit of a")
+    add("# side sees alike only scales the weights, so a common-centroid strap pattern counts")
+    add("# here only by what differs from one bit to another.")
+    add("[layout.top_to_bottom]")
+    add(f"gaps_um = [{', '.join(number(g) for g in limits['gaps_um'])}]")
+    add(f"beside_met3_af_per_um = [{', '.join(f'{c:.2f}' for c in limits['lateral_m3_af_per_um'])}]")
+    add(f"beside_met2_af_per_um = [{', '.join(f'{c:.2f}' for c in limits['lateral_m2_af_per_um'])}]")
+    for net in ("m", "l"):
+        for layer in ("m3", "m2"):
+            runs = limits[f"top_{net}_run_beside_{layer}_um"]
+            add(f"top_{net}_run_beside_{layer}_um = [{', '.join(number(r, 3) for r in runs)}]")
+    add(f"crossing_af = {limits['crossing_af']:.1f}")
+    add(f"top_m_crossings = {limits['top_m_crossings']}")
+    add(f"top_l_crossings = {limits['top_l_crossings']}")
+    add("least_bridge_gap_to_bottom_nets_um = " + number(tech["sidehalo"]))
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(out) + "\n")
+
+
+def plot(rows, folder=PLOTS):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    folder.mkdir(parents=True, exist_ok=True)
+    for row in rows:
+        sweep = row["sweep"]
+        values = [p["value_ff"] for p in row["points"]]
+        changes = [p["dnl_change_lsb"] for p in row["points"]]
+        figure, axes = plt.subplots(figsize=(4, 2.8), dpi=80)
+        axes.plot(values, changes, "o-", color="tab:blue")
+        for sign in (1, -1):
+            axes.axhline(sign * sweep.share_lsb, color="tab:red", linestyle="--", linewidth=1)
+        if row["reached"]:
+            axes.axvline(row["bound_ff"], color="tab:green", linewidth=1)
+        axes.set_xlabel(f"{sweep.title} ({sweep.between}), fF", fontsize=8)
+        axes.set_ylabel("DNL change, LSB", fontsize=8)
+        axes.set_title(f"schematic DAC at {CORNER['name']}: bound {number(row['bound_ff'], 3)} fF", fontsize=8)
+        axes.tick_params(labelsize=7)
+        axes.grid(True, linewidth=0.3)
+        figure.tight_layout()
+        figure.savefig(folder / f"dac_sweep_{sweep.param}.png")
+        plt.close(figure)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--no-plots", action="store_true", help="write the rules only")
+    parser.add_argument("--reuse", action="store_true", help="read the logs of the last sweep instead of simulating")
+    arguments = parser.parse_args()
+
+    results = run_all(arguments.reuse)
+    base, rows = bounds(results)
+    tech = tech_figures()
+    limits = layout_limits(rows, tech)
+    write_rules(base, rows, tech, limits)
+    if not arguments.no_plots:
+        plot(rows)
+    for row in rows:
+        print(f"{row['sweep'].param}: bound {number(row['bound_ff'])} fF ({row['limited_by']}, "
+              f"{'reached' if row['reached'] else 'not reached'})")
+    print(f"net step at tt: {dac_dnl.net_step(base):.4f} LSB")
+    print(f"wrote {RULES.relative_to(ROOT)}")
+
+
+if __name__ == "__main__":
+    main()
