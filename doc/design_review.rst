@@ -29,7 +29,9 @@ stands in ``signoff/pending``.
        top_l_n and the largest gate voltage of each top-node switch against either
        channel terminal. Rows ``dr1_top_l_p_low`` (at least -0.1 V),
        ``dr1_top_l_n_high`` (at most 1.3 V) and ``dr1_switch_vgd`` (at most 2.03 V)
-       hold it at tt and ff_1v98_125.
+       hold it at tt and ff_1v98_125. In the first whole run top_l stayed within
+       0.06 to 1.12 V, but lsb_reset_n's gate against top_l_n reached 2.040 V at
+       ff_1v98_125, so ``dr1_switch_vgd`` is open.
    * - DR2
      - One noiseless conversion per level puts quantization into the two-point
        fit. An ideal converter with gain 1023/1024 and +0.1 LSB offset reads
@@ -82,7 +84,9 @@ stands in ``signoff/pending``.
        channel is inverted.
      - ``benches/bootstrap.sp`` runs with vin at 1.2 V and the 50 mV AVDD tone and
        prints the largest Vgs, Vgd and Vds of every device of the switch, at each
-       corner.
+       corner, held at 2.03 V by rows of the project's own. At ff_1v98_125 the
+       delay inverters and the bottom-plate reset device read 2.06 V (Vgs and Vds)
+       and 2.10 V (Vgd), so those rows are open.
    * - DR7
      - The droop allowance (0.25 LSB) exceeded the switch's whole budget, and the
        model took no leakage.
@@ -90,12 +94,14 @@ stands in ``signoff/pending``.
      - Droop is at most 0.1 LSB at ff_1v98_125 from the first decision to the
        last, and the leakage against vin goes to the model.
      - ``benches/bootstrap.sp`` prints the droop from 31 ns to 594 ns after
-       sampling and the leakage behind it, at vin of 0 and 1.2 V. The model that
-       takes the leakage is not built yet.
+       sampling and the leakage behind it, at vin of 0 and 1.2 V, and the row
+       ``sample_switch_droop`` holds it at 0.1 LSB (0.065 LSB at ff_1v98_125 in
+       the first whole run). The model that takes the leakage is not built yet.
    * - DR8
      - The CI time budget left out the planted faults and the serial build.
      - minor
      - Faults and build are in the run-time table, and each fault aims at the
        cheapest row that catches it.
-     - The README records the wall and CPU time of the first whole CI run. The
-       planted faults are not built yet.
+     - The README records the wall and CPU time of the first whole CI run
+       (2.5 minutes, without faults, model or layout). The planted faults are not
+       built yet.

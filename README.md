@@ -88,7 +88,10 @@ run whose last line is SIGNOFF PASS is signed off. The tree now ends in SIGNOFF 
 because the rows in `signoff/pending` are still open.
 
 CI (`.ci/run`) installs the system and Python packages, builds the logic library,
-runs `make check` and prints `signoff/pending`.
+runs `make check` and prints `signoff/pending`. Its first whole run, on a fresh clone
+with an empty HOME on an 8-core machine, took 147 s of wall time and 11.5 minutes of
+CPU time (user and system, all processes), of which `signoff run` took about
+135 s. That run had no planted faults, model or extracted layout yet.
 
 ## Files
 
