@@ -2,11 +2,9 @@
 """Parasitic sweeps of the split DAC at tt and the layout rules that follow from them."""
 
 import argparse
-import concurrent.futures
 import math
 import os
 import re
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -15,6 +13,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import dac_dnl  # noqa: E402
+import spicedeck  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "dac_weights.sp"
@@ -28,7 +27,7 @@ MAGIC_TECH = PDK_ROOT / "sky130A" / "libs.tech" / "magic" / "sky130A.tech"
 
 CORNER = {"name": "tt", "section": "tt", "vdd": 1.8, "dvdd": 1.8, "temp": 27}
 JOBS = 2
-RUN_TIMEOUT_S = 600
+RUN_MINUTES = 10
 
 # The kit's MIM figures (sw_cap_mim_ca, sw_cap_mim_dw): 2 fF/um2 on a side grown by 0.15 um
 UNIT_FF = 2.0 * (5 + 0.15) ** 2
@@ -112,9 +111,7 @@ def kit_cell(name):
     return match.group(0) + "\n"
 
 
-def write_run(folder, param, value_ff, cells):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "kit_cells.spice").write_text(cells)
+def deck_text(param, value_ff):
     lines = [
         f"* DAC weights at {CORNER['name']}, {param or 'no parasitic'} = {value_ff:g} fF",
         f".lib {MODELS} {CORNER['section']}",
@@ -129,34 +126,22 @@ def write_run(folder, param, value_ff, cells):
     if param:
         lines.append(f".param {param}={value_ff:g}f")
     lines.append(".end")
-    (folder / "run.sp").write_text("\n".join(lines) + "\n")
-
-
-def simulate(folder):
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                            timeout=RUN_TIMEOUT_S, env=environment)
-    log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
-    if result.returncode != 0:
-        raise RuntimeError(f"ngspice failed in {folder} (exit {result.returncode})")
-    return weights_from_log(log)
+    return "\n".join(lines) + "\n"
 
 
 def run_all(reuse=False):
-    cells = kit_cell("sky130_fd_sc_hd__buf_2")
-    jobs = {("base", 0.0): RUN_DIR / "base"}
+    jobs = {"base": ("base", 0.0)}
     for sweep in SWEEPS:
         for index, value in enumerate(sweep.values_ff):
             if value > 0:
-                jobs[(sweep.param, float(value))] = RUN_DIR / f"{sweep.param}_{index}"
+                jobs[f"{sweep.param}_{index}"] = (sweep.param, float(value))
     if reuse:
-        return {key: weights_from_log((folder / "run.log").read_text()) for key, folder in jobs.items()}
-    for (param, value), folder in jobs.items():
-        write_run(folder, None if param == "base" else param, value, cells)
-    with concurrent.futures.ThreadPoolExecutor(max_workers=JOBS) as pool:
-        futures = {key: pool.submit(simulate, folder) for key, folder in jobs.items()}
-        return {key: future.result() for key, future in futures.items()}
+        return {key: weights_from_log((RUN_DIR / f"{name}.log").read_text()) for name, key in jobs.items()}
+    RUN_DIR.mkdir(parents=True, exist_ok=True)
+    (RUN_DIR / "kit_cells.spice").write_text(kit_cell("sky130_fd_sc_hd__buf_2"))
+    decks = {name: deck_text(None if param == "base" else param, value) for name, (param, value) in jobs.items()}
+    logs = spicedeck.run(decks, RUN_DIR, minutes=RUN_MINUTES, jobs=JOBS)
+    return {key: weights_from_log(logs[name]) for name, key in jobs.items()}
 
 
 # BOUNDS

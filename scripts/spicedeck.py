@@ -53,8 +53,9 @@ def compose(deck, parameters=None):
     return "\n".join([title, f'.include "{header}"', f'.include "{netlist}"', body, ".end", ""])
 
 
-def run(decks, folder, minutes=20):
-    """Run the named decks side by side, one ngspice thread each. Returns {name: log text}."""
+def run(decks, folder, minutes=20, jobs=None):
+    """Run the named decks side by side, jobs at a time (all by default), one ngspice thread
+    each. Returns {name: log text}."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
 
@@ -73,5 +74,5 @@ def run(decks, folder, minutes=20):
             raise SimulationError(f"{name}: ngspice failed ({done.returncode}): {problems[:3]}; see {folder / (name + '.log')}")
         return name, log
 
-    with ThreadPoolExecutor(max_workers=len(decks)) as pool:
+    with ThreadPoolExecutor(max_workers=jobs or len(decks)) as pool:
         return dict(pool.map(one, decks.items()))
