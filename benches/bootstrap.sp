@@ -86,6 +86,7 @@ Vtop_cap top_cap 0 DC 0.6 AC 1
 .save v(dvdd) v(track_ron) v(vin_ron) v(top_ron) i(vsense_ron)
 .save v(track_low) v(vin_low) v(top_low) i(vsense_low) v(track_high) v(vin_high) v(top_high) i(vsense_high)
 .save v(avdd_tone) v(vin_stress) v(top_stress) v(track_stress) v(vin_step) v(top_step) v(track_step)
+.save v(xstress.supply) v(xstep.supply)
 .save v(xstress.boost_bottom) v(xstress.boost_top) v(xstress.gate) v(xstress.gate_control) v(xstress.gate_reset) v(xstress.track_delayed) v(xstress.track_delayed2) v(xstress.track_delayed3) v(xstress.trackb) v(xstress.trackb_late)
 .save v(xstep.boost_bottom) v(xstep.boost_top) v(xstep.gate) v(xstep.gate_control) v(xstep.gate_reset) v(xstep.track_delayed) v(xstep.track_delayed2) v(xstep.track_delayed3) v(xstep.trackb) v(xstep.trackb_late)
 .save i(vtop_cap)
@@ -152,15 +153,16 @@ print droop_mv droop_lsb leak_na
 
 * DEVICE STRESS
 * Terminal nets of every MOS, in the order of the devices' names: drain,
-* gate, source. The copy at 1.2 V is read from the second conversion on,
-* because its first track phase starts from the operating point.
-set devices = ( delay1_p delay1_n delay2_p delay2_n delay3_p delay3_n delay4_p delay4_n delay5_p delay5_n charge bottom_reset gate_on bottom_in control_start control_hold control_off gate_cascode gate_park gate_reset pass )
-set drains = ( v(xstress.trackb) v(xstress.trackb) v(xstress.track_delayed) v(xstress.track_delayed) v(xstress.track_delayed2) v(xstress.track_delayed2) v(xstress.track_delayed3) v(xstress.track_delayed3) v(xstress.trackb_late) v(xstress.trackb_late) v(xstress.boost_top) v(xstress.boost_bottom) v(xstress.gate) v(xstress.boost_bottom) v(xstress.gate_control) v(xstress.gate_control) v(xstress.gate_control) v(xstress.gate) v(xstress.gate_reset) v(xstress.gate_reset) v(vin_stress) )
-set gates = ( v(track_stress) v(track_stress) v(xstress.trackb) v(xstress.trackb) v(xstress.track_delayed) v(xstress.track_delayed) v(xstress.track_delayed2) v(xstress.track_delayed2) v(xstress.track_delayed3) v(xstress.track_delayed3) v(xstress.gate) v(xstress.trackb_late) v(xstress.gate_control) v(xstress.gate) v(track_stress) v(xstress.gate) v(track_stress) v(avdd_tone) v(xstress.trackb) v(xstress.trackb) v(xstress.gate) )
-set sources = ( v(avdd_tone) 0 v(avdd_tone) 0 v(avdd_tone) 0 v(avdd_tone) 0 v(avdd_tone) 0 v(avdd_tone) 0 v(xstress.boost_top) v(vin_stress) v(xstress.boost_bottom) v(xstress.boost_bottom) v(avdd_tone) v(xstress.gate_reset) v(avdd_tone) 0 v(top_stress) )
-set step_drains = ( v(xstep.trackb) v(xstep.trackb) v(xstep.track_delayed) v(xstep.track_delayed) v(xstep.track_delayed2) v(xstep.track_delayed2) v(xstep.track_delayed3) v(xstep.track_delayed3) v(xstep.trackb_late) v(xstep.trackb_late) v(xstep.boost_top) v(xstep.boost_bottom) v(xstep.gate) v(xstep.boost_bottom) v(xstep.gate_control) v(xstep.gate_control) v(xstep.gate_control) v(xstep.gate) v(xstep.gate_reset) v(xstep.gate_reset) v(vin_step) )
-set step_gates = ( v(track_step) v(track_step) v(xstep.trackb) v(xstep.trackb) v(xstep.track_delayed) v(xstep.track_delayed) v(xstep.track_delayed2) v(xstep.track_delayed2) v(xstep.track_delayed3) v(xstep.track_delayed3) v(xstep.gate) v(xstep.trackb_late) v(xstep.gate_control) v(xstep.gate) v(track_step) v(xstep.gate) v(track_step) v(avdd_tone) v(xstep.trackb) v(xstep.trackb) v(xstep.gate) )
-set step_sources = ( v(avdd_tone) 0 v(avdd_tone) 0 v(avdd_tone) 0 v(avdd_tone) 0 v(avdd_tone) 0 v(avdd_tone) 0 v(xstep.boost_top) v(vin_step) v(xstep.boost_bottom) v(xstep.boost_bottom) v(avdd_tone) v(xstep.gate_reset) v(avdd_tone) 0 v(top_step) )
+* gate, source. Both copies are read from the second conversion on. The
+* first track phase starts from the operating point, and the full-scale step
+* opens the second. Each device prints its worst over both copies.
+set devices = ( delay1_p delay1_n delay2_p delay2_n delay3_p delay3_n delay4_p delay4_n delay5_p delay5_n decap charge bottom_reset gate_on bottom_in control_start control_hold control_off gate_cascode gate_park gate_reset pass )
+set drains = ( v(xstress.trackb) v(xstress.trackb) v(xstress.track_delayed) v(xstress.track_delayed) v(xstress.track_delayed2) v(xstress.track_delayed2) v(xstress.track_delayed3) v(xstress.track_delayed3) v(xstress.trackb_late) v(xstress.trackb_late) 0 v(xstress.boost_top) v(xstress.boost_bottom) v(xstress.gate) v(xstress.boost_bottom) v(xstress.gate_control) v(xstress.gate_control) v(xstress.gate_control) v(xstress.gate) v(xstress.gate_reset) v(xstress.gate_reset) v(vin_stress) )
+set gates = ( v(track_stress) v(track_stress) v(xstress.trackb) v(xstress.trackb) v(xstress.track_delayed) v(xstress.track_delayed) v(xstress.track_delayed2) v(xstress.track_delayed2) v(xstress.track_delayed3) v(xstress.track_delayed3) v(xstress.supply) v(xstress.gate) v(xstress.trackb_late) v(xstress.gate_control) v(xstress.gate) v(track_stress) v(xstress.gate) v(track_stress) v(xstress.supply) v(xstress.trackb) v(xstress.trackb) v(xstress.gate) )
+set sources = ( v(xstress.supply) 0 v(xstress.supply) 0 v(xstress.supply) 0 v(xstress.supply) 0 v(xstress.supply) 0 0 v(xstress.supply) 0 v(xstress.boost_top) v(vin_stress) v(xstress.boost_bottom) v(xstress.boost_bottom) v(xstress.supply) v(xstress.gate_reset) v(xstress.supply) 0 v(top_stress) )
+set step_drains = ( v(xstep.trackb) v(xstep.trackb) v(xstep.track_delayed) v(xstep.track_delayed) v(xstep.track_delayed2) v(xstep.track_delayed2) v(xstep.track_delayed3) v(xstep.track_delayed3) v(xstep.trackb_late) v(xstep.trackb_late) 0 v(xstep.boost_top) v(xstep.boost_bottom) v(xstep.gate) v(xstep.boost_bottom) v(xstep.gate_control) v(xstep.gate_control) v(xstep.gate_control) v(xstep.gate) v(xstep.gate_reset) v(xstep.gate_reset) v(vin_step) )
+set step_gates = ( v(track_step) v(track_step) v(xstep.trackb) v(xstep.trackb) v(xstep.track_delayed) v(xstep.track_delayed) v(xstep.track_delayed2) v(xstep.track_delayed2) v(xstep.track_delayed3) v(xstep.track_delayed3) v(xstep.supply) v(xstep.gate) v(xstep.trackb_late) v(xstep.gate_control) v(xstep.gate) v(track_step) v(xstep.gate) v(track_step) v(xstep.supply) v(xstep.trackb) v(xstep.trackb) v(xstep.gate) )
+set step_sources = ( v(xstep.supply) 0 v(xstep.supply) 0 v(xstep.supply) 0 v(xstep.supply) 0 v(xstep.supply) 0 0 v(xstep.supply) 0 v(xstep.boost_top) v(vin_step) v(xstep.boost_bottom) v(xstep.boost_bottom) v(xstep.supply) v(xstep.gate_reset) v(xstep.supply) 0 v(top_step) )
 let settled = time ge 0.9u
 let vgs_max_v = 0
 let vgd_max_v = 0
@@ -172,25 +174,31 @@ let index = 0
 foreach device $devices
   let index = index + 1
   set i = "$&index"
-  let vgs = vecmax(settled * abs($gates[$i] - $sources[$i]))
-  let vgd = vecmax(settled * abs($gates[$i] - $drains[$i]))
-  let vds = vecmax(settled * abs($drains[$i] - $sources[$i]))
+  let vgs_steady = vecmax(settled * abs($gates[$i] - $sources[$i]))
+  let vgd_steady = vecmax(settled * abs($gates[$i] - $drains[$i]))
+  let vds_steady = vecmax(settled * abs($drains[$i] - $sources[$i]))
+  let vgs_step = vecmax(settled * abs($step_gates[$i] - $step_sources[$i]))
+  let vgd_step = vecmax(settled * abs($step_gates[$i] - $step_drains[$i]))
+  let vds_step = vecmax(settled * abs($step_drains[$i] - $step_sources[$i]))
+  let vgs = max(vgs_steady, vgs_step)
+  let vgd = max(vgd_steady, vgd_step)
+  let vds = max(vds_steady, vds_step)
   echo {$device}_vgs_max = $&vgs
   echo {$device}_vgd_max = $&vgd
   echo {$device}_vds_max = $&vds
   let vgs_max_v = max(vgs_max_v, vgs)
   let vgd_max_v = max(vgd_max_v, vgd)
   let vds_max_v = max(vds_max_v, vds)
-  let vgs = vecmax(abs($step_gates[$i] - $step_sources[$i]))
-  let vgd = vecmax(abs($step_gates[$i] - $step_drains[$i]))
-  let vds = vecmax(abs($step_drains[$i] - $step_sources[$i]))
-  let vgs_step_max_v = max(vgs_step_max_v, vgs)
-  let vgd_step_max_v = max(vgd_step_max_v, vgd)
-  let vds_step_max_v = max(vds_step_max_v, vds)
+  let vgs_step_max_v = max(vgs_step_max_v, vgs_step)
+  let vgd_step_max_v = max(vgd_step_max_v, vgd_step)
+  let vds_step_max_v = max(vds_step_max_v, vds_step)
 end
 print vgs_max_v vgd_max_v vds_max_v
-let pass_vgs_step_max = vecmax(abs(v(xstep.gate) - v(top_step)))
+let pass_vgs_step_max = vecmax(settled * abs(v(xstep.gate) - v(top_step)))
 print pass_vgs_step_max vgs_step_max_v vgd_step_max_v vds_step_max_v
+let supply_max_v = vecmax(settled * v(xstress.supply))
+let supply_min_v = vecmin(v(xstress.supply) + 10 * (1 - settled))
+print supply_max_v supply_min_v
 .endc
 
 .end

@@ -10,11 +10,10 @@ Lref vref_mid vref 2n
 * RESET TIMING
 * Closed until track falls at 20 ns, open through the conversion, closed
 * again half a clock after track rises (676.25 ns), open with track at 1020 ns.
+* One kit inverter drives both switches, as in the converter.
 Vreset reset_source 0 PULSE({dvdd} 0 19.5n 1n 1n 655.25n 1u)
-Rreset_n reset_source reset_in_n 50
-Xbuffer_n reset_in_n 0 0 dvdd dvdd rst sky130_fd_sc_hd__buf_2
-Rreset_p reset_source reset_in_p 50
-Xinverter_p reset_in_p 0 0 dvdd dvdd rstb sky130_fd_sc_hd__inv_2
+Rreset reset_source reset_in 50
+Xinverter reset_in 0 0 dvdd dvdd rstb sky130_fd_sc_hd__inv_2
 
 * SWITCHES ON THEIR TOP_L LOADS
 * Each 1.7 pF MIM stands in for one side's LSB array and bridge. Its bottom
@@ -25,7 +24,7 @@ XCtop_p top_l_p bottom_p sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 Rdac_p dac_p bottom_p 200
 Vdac_p dac_p 0 PULSE(1.1 0 60n 1n 1n 10u 20u)
 
-Xreset_n top_l_n rst 0 lsb_reset_n
+Xreset_n top_l_n rstb vref 0 lsb_reset_n
 XCtop_n top_l_n bottom_n sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 Rdac_n dac_n bottom_n 200
 Vdac_n dac_n 0 PULSE(0 1.1 60n 1n 1n 10u 20u)
@@ -34,20 +33,18 @@ Vdac_n dac_n 0 PULSE(0 1.1 60n 1n 1n 10u 20u)
 * Switches held open, top_l driven at mid-swing (0.6 V) for an AC reading of
 * what each adds to top_l, and the DC leakage there.
 Vreset_off off_source 0 0
-Roff_n off_source off_in_n 50
-Xbuffer_off off_in_n 0 0 dvdd dvdd rst_off sky130_fd_sc_hd__buf_2
-Roff_p off_source off_in_p 50
-Xinverter_off off_in_p 0 0 dvdd dvdd rstb_off sky130_fd_sc_hd__inv_2
+Roff off_source off_in 50
+Xinverter_off off_in 0 0 dvdd dvdd rstb_off sky130_fd_sc_hd__inv_2
 Xcap_p top_cap_p rstb_off vref avdd lsb_reset_p
 Vtop_cap_p top_cap_p 0 DC 0.6 AC 1
-Xcap_n top_cap_n rst_off 0 lsb_reset_n
+Xcap_n top_cap_n rstb_off vref 0 lsb_reset_n
 Vtop_cap_n top_cap_n 0 DC 0.6 AC 1
 
 * Trapezoidal integration rings on the sub-nanosecond edges and would read
 * as overstress.
 .option method=gear
 
-.save v(dvdd) v(rst) v(rstb) v(vref) v(avdd) v(top_l_p) v(top_l_n)
+.save v(dvdd) v(rstb) v(xreset_n.gate) v(vref) v(avdd) v(top_l_p) v(top_l_n)
 .save i(vtop_cap_p) i(vtop_cap_n)
 
 .control
@@ -66,8 +63,8 @@ tran 0.1n 1.1u
 * CLOSE AND OPEN
 meas tran dvdd_level find v(dvdd) at=1n
 let half = dvdd_level / 2
-meas tran close_time when v(rst)=half rise=1
-meas tran open_time when v(rst)=half fall=2
+meas tran close_time when v(rstb)=half fall=1
+meas tran open_time when v(rstb)=half rise=2
 let before_close = close_time - 2n
 let before_open = open_time - 2n
 let after_open = open_time + 20n
@@ -96,11 +93,19 @@ print inject_p_mv inject_n_mv
 let reset_p_vgs_max = vecmax(abs(v(rstb) - v(vref)))
 let reset_p_vgd_max = vecmax(abs(v(rstb) - v(top_l_p)))
 let reset_p_vds_max = vecmax(abs(v(top_l_p) - v(vref)))
-let reset_n_vgs_max = vecmax(abs(v(rst)))
-let reset_n_vgd_max = vecmax(abs(v(rst) - v(top_l_n)))
+let reset_n_vgs_max = vecmax(abs(v(xreset_n.gate)))
+let reset_n_vgd_max = vecmax(abs(v(xreset_n.gate) - v(top_l_n)))
 let reset_n_vds_max = vecmax(abs(v(top_l_n)))
+let drive_p_vgs_max = vecmax(abs(v(rstb) - v(vref)))
+let drive_p_vgd_max = vecmax(abs(v(rstb) - v(xreset_n.gate)))
+let drive_p_vds_max = vecmax(abs(v(xreset_n.gate) - v(vref)))
+let drive_n_vgs_max = vecmax(abs(v(rstb)))
+let drive_n_vgd_max = vecmax(abs(v(rstb) - v(xreset_n.gate)))
+let drive_n_vds_max = vecmax(abs(v(xreset_n.gate)))
 print reset_p_vgs_max reset_p_vgd_max reset_p_vds_max
 print reset_n_vgs_max reset_n_vgd_max reset_n_vds_max
+print drive_p_vgs_max drive_p_vgd_max drive_p_vds_max
+print drive_n_vgs_max drive_n_vgd_max drive_n_vds_max
 .endc
 
 .end
