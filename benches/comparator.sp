@@ -22,8 +22,15 @@ Vclk clksource 0 PULSE(0 {dvdd} 50n 1n 1n 30n 62.5n)
 Rclk clksource clkin 50
 Xclkbuf clkin avss avss dvdd dvdd comp_clk sky130_fd_sc_hd__buf_2
 
+* TRACK
+* Held low by a kit buffer, so the tail clamp is open as in a conversion.
+Vtrack track_source 0 0
+Rtrack track_source track_in 50
+Xtrack_buffer track_in avss avss dvdd dvdd track sky130_fd_sc_hd__buf_2
+Cw_track track avss 3f $ 30 um of met2 to the comparator
+
 * DUT AND LOADS
-Xcmp inp inn comp_clk outp outn avdd avss comparator
+Xcmp inp inn comp_clk track outp outn avdd avss comparator
 Cw_outp outp avss 2f $ 20 um of met1 to the logic buffer
 Cw_outn outn avss 2f $ 20 um of met1 to the logic buffer
 Xbufp outp avss avss dvdd dvdd comp_p sky130_fd_sc_hd__buf_2
@@ -33,10 +40,9 @@ Xbufn outn avss avss dvdd dvdd comp_n sky130_fd_sc_hd__buf_2
 .csparam half_dvdd={dvdd/2}
 .csparam vdd_value={vdd}
 .save v(comp_clk) v(outp) v(outn) i(Vavdd)
-.tran 20p 280n
 
 .control
-run
+tran 20p 280n
 
 * The TD windows open just before each 1 mV evaluation. A wrong decision leaves the
 * expected output low until the next large input, so the time comes out near 60 ns

@@ -21,16 +21,22 @@ Vclk clksource 0 {dvdd}
 Rclk clksource clkin 50
 Xclkbuf clkin avss avss dvdd dvdd comp_clk sky130_fd_sc_hd__buf_2
 
+* TRACK
+* Held low by a kit buffer, so the tail clamp is open as in a conversion.
+Vtrack track_source 0 0
+Rtrack track_source track_in 50
+Xtrack_buffer track_in avss avss dvdd dvdd track sky130_fd_sc_hd__buf_2
+Cw_track track avss 3f $ 30 um of met2 to the comparator
+
 * DUT AND LOADS
-Xcmp inp inn comp_clk outp outn avdd avss comparator
+Xcmp inp inn comp_clk track outp outn avdd avss comparator
 Xbufp outp avss avss dvdd dvdd comp_p sky130_fd_sc_hd__buf_2
 Xbufn outn avss avss dvdd dvdd comp_n sky130_fd_sc_hd__buf_2
 
 .save v(inp) v(inn) v(xcmp.amp_p) v(xcmp.amp_n)
-.ac dec 20 1k 10G
 
 .control
-run
+ac dec 20 1k 10G
 * Gain is taken from the preamplifier input pins, so the 500 ohm and 1.7 pF source pole does not count.
 let gain_vector = abs((v(xcmp.amp_p) - v(xcmp.amp_n)) / (v(inp) - v(inn)))
 meas ac gain find gain_vector at=1k

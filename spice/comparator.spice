@@ -2,9 +2,9 @@
 .include ./preamp.spice
 .include ./strongarm.spice
 
-.subckt comparator inp inn clk outp outn avdd avss
+.subckt comparator inp inn clk track outp outn avdd avss
 Xbias pbias avdd avss bias_gm
-Xpreamp inp inn amp_p amp_n pbias avdd avss preamp
+Xpreamp inp inn amp_p amp_n pbias track avdd avss preamp
 Xlatch amp_p amp_n clk outp outn avdd avss strongarm
 
 * WIRING

@@ -4,7 +4,7 @@
 Xsample_p vinp top_m_p track_a avdd avss bootstrap_switch
 Xsample_n vinn top_m_n track_a avdd avss bootstrap_switch
 Xreset_p top_l_p lsb_rstb_a vref avdd lsb_reset_p
-Xreset_n top_l_n lsb_rst_a avss lsb_reset_n
+Xreset_n top_l_n lsb_rstb_a vref avss lsb_reset_n
 
 * SPLIT DAC
 Xarray_p top_m_p top_l_p bot_p9 bot_p8 bot_p7 bot_p6 bot_p5 bot_p4 bot_p3 bot_p2 bot_p1 bot_p0 avss dac_array
@@ -14,7 +14,7 @@ Xdriver_n ctl_n9_a ctl_n8_a ctl_n7_a ctl_n6_a ctl_n5_a ctl_n4_a ctl_n3_a ctl_n2_
 Xdecap vref avss ref_decap
 
 * COMPARATOR
-Xcomparator top_m_p top_m_n comp_clk_a comp_p comp_n avdd avss comparator
+Xcomparator top_m_p top_m_n comp_clk_a track_a comp_p comp_n avdd avss comparator
 
 * INPUT CELLS
 Xclk_buffer clk dvss dvss dvdd dvdd clk_core sky130_fd_sc_hd__clkbuf_4
@@ -33,7 +33,6 @@ Aout_bridge [track_d lsb_rst_d comp_clk_d ctl_p9_d ctl_p8_d ctl_p7_d ctl_p6_d ct
 
 * OUTPUT CELLS
 Xtrack_buffer track_q dvss dvss dvdd dvdd track_a sky130_fd_sc_hd__buf_4 $ drives both bootstrap switches
-Xlsb_buffer lsb_rst_q dvss dvss dvdd dvdd lsb_rst_a sky130_fd_sc_hd__buf_2
 Xlsb_inverter lsb_rst_q dvss dvss dvdd dvdd lsb_rstb_a sky130_fd_sc_hd__inv_2
 Xcomp_clk_buffer comp_clk_q dvss dvss dvdd dvdd comp_clk_a sky130_fd_sc_hd__clkbuf_4 $ latch tail and reset devices
 Xctl_p9_buffer ctl_p9_q dvss dvss dvdd dvdd ctl_p9_a sky130_fd_sc_hd__buf_2
@@ -74,8 +73,8 @@ Xvalid_buffer valid_q dvss dvss dvdd dvdd valid sky130_fd_sc_hd__buf_2
 Cw_top_m_p top_m_p avss 3f $ 30 um of met4 from switch and comparator to the array
 Cw_top_m_n top_m_n avss 3f $ 30 um of met4 from switch and comparator to the array
 Cw_track_a track_a dvss 10f $ 100 um of met2 to both switches
-Cw_lsb_rst_a lsb_rst_a dvss 4f $ 40 um of met2
-Cw_lsb_rstb_a lsb_rstb_a dvss 4f $ 40 um of met2
+Cw_track_comparator track_a dvss 3f $ 30 um of met2 to the comparator
+Cw_lsb_rstb_a lsb_rstb_a dvss 8f $ 80 um of met2 to both reset switches
 Cw_comp_clk_a comp_clk_a dvss 6f $ 60 um of met2
 Cw_comp_p comp_p avss 3f $ 30 um of met2
 Cw_comp_n comp_n avss 1f $ 10 um of met1, unloaded side

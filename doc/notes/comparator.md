@@ -17,7 +17,9 @@ the core runs, and the pull-down is stronger (w=2, l=0.5).
 
 ngspice stopped at the falling edge of a 30.25 ns clock pulse driven through
 50 ohm into a kit buffer. The comparator bench uses a 30 ns pulse width, which
-still gives 31 ns at the half levels. The cause was not isolated.
+still gives 31 ns at the half levels. The cause was not isolated. The input
+charge bench stopped the same way on a first clock edge at 201.25 ns, so its
+clock edges sit on whole nanoseconds.
 
 ## Noise before the band limit
 
@@ -32,3 +34,89 @@ at 3 uA, so a gain of 8 would need 0.65 V of output common mode at tt and 0.9 V
 at ff_1v98_125, where the pair leaves saturation. The preamplifier is set at
 0.5 V and a gain of 5.5, and the latch has a PMOS input pair to suit that
 common mode. The comparator still resolves 1 mV in 1.3 ns at ss_1v62_m40.
+
+## Input charge changed with the input
+
+While tracking, the preamplifier outputs sat at their rails for any input
+beyond about ±0.15 V, and near the common mode only at the last decisions. The
+gate charge of the input pair on top_m was therefore different at the sampling
+instant and at the last decision, by input and by sign, which matches the odd
+linearity error of the converter at tt and the step across mid-scale at
+ff_1v98_125.
+
+The preamplifier now has a `track` input. While track is high, an nfet holds
+the tail within a few mV of AVSS and takes the mirror current, so both input
+devices are off at the sampling instant for every input. The clamp is driven
+by two inverters on AVDD and opens about 1 ns after the sampling switches are
+off. The tail then rises on the mirror current and the outputs reach their
+common mode well before the first decision.
+
+The preamp_charge bench integrates the current each comparator input takes
+from its 1.7 pF top node, from the moment its pass device is off to the rising
+clock edge of the tenth decision, for 11 differential inputs from -1.2 V to
++1.2 V. The differential charge, after a two-point fit through the end inputs,
+is divided by 1.7 pF and the LSB (2.4 V/1024). Schematic, signoff sim, one run
+a corner:
+
+| Corner | Before | After |
+|---|---|---|
+| tt | 0.503 LSB | 0.0097 LSB |
+| ss_1v62_m40 | 0.049 LSB | 0.016 LSB |
+| ff_1v98_125 | 0.560 LSB | 0.014 LSB |
+
+The whole converter at tt (schematic, signoff sim convert) now reads 0.36 LSB
+after the fit, largest at code 832, against ±0.57 LSB before.
+
+The before figures come from the first version of the bench (150 ns of
+tracking, pass device taken as off when its gate reaches top_m), since the
+final bench needs the track pin. The worst residuals before the change sat at
+±0.6 V (tt and ff) and ±0.3 V (ss).
+
+## Pair n-well on the clamped tail
+
+To keep the gate-to-well voltage of the clamped pair within 2.03 V for a leg
+at -50 mV, we first tied the pair's n-well to the tail. The charge error at tt
+then rose to 0.23 LSB: with the well on the clamped tail, the off channel
+accumulates above about 0.7 V of input, and its capacitance grew from 11 fF
+to 26 fF per device across the input range. The pair now has its own n-well,
+pulled up to a threshold below AVDD by an nfet follower. The channel stays
+depleted while tracking, and the gate-to-well voltage is at most 1.6 V there.
+The follower only pulls up, so the rising tail kicks the well to near AVDD
+during a conversion (2.09 V at ff_1v98_125 with AVDD at 2.03 V), when the
+device with the low gate is inverted.
+
+## Clamp drive above AVDD
+
+With long devices setting the delay (l=4 in the second inverter, then in the
+first), the clamp gate kicked to 2.09 V at tt and trackb to -0.54 V, through
+the gate overlap of those devices. With minimum inverters alone, the clamp
+opened about 0.2 ns before the pass devices were off at ff_1v98_125. The inverters
+are now minimum size and the delay comes from a 35 fF MIM on each of trackb
+and the clamp gate.
+
+With AVDD held at 2.03 V, DVDD at 2.08 V and a leg at -50 mV (ff_1v98_125,
+scratch run of the charge bench), the clamp's gate-to-drain voltage is at most
+2.030 V, but its gate still overshoots to 2.038 V when trackb rises and trackb
+to 2.035 V when track rises. The first inverter's nfet sees track at DVDD
+(2.08 V) on its gate, as the input inverter of the sampling switch does.
+
+## Sampling instant at a 0 V leg
+
+A leg at 0 V never takes its pass-device gate below top_m, so the crossing at
+zero gate-source voltage was not found. The bench takes the pass device as off
+when its gate is 0.15 V above top_m.
+
+## Start-up from the degenerate point
+
+The bias_startup row reads the 90% point from the start of the 10 us ramp. The
+bench also starts a copy with the core forced to zero current (`.ic`, pbias on
+AVDD) on a settled supply, and a copy on a 100 ns ramp. Both overshoot once
+the kick device fires, so their time is the last moment the tail current lies
+outside 10% of its final value, counted from when the supply has settled.
+Schematic, signoff sim:
+
+| Corner | 10 us ramp, from its start | Forced zero current | 100 ns ramp, after its end |
+|---|---|---|---|
+| tt | 7.42 us | 0.107 us | 0.045 us |
+| ss_1v62_m40 | 8.56 us | 0.103 us | 0.125 us |
+| ff_1v98_125 | 6.44 us | 0.090 us | 0.145 us |
