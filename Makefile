@@ -3,9 +3,9 @@ CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 COSIM := build/cosim
 
-.PHONY: all cosim test signoff check convert dac-rules plots clean
+.PHONY: all cosim layout test signoff check convert crossings dac-rules plots clean
 
-all: cosim
+all: cosim layout
 
 # LOGIC FOR D_COSIM
 # vlnggen names its library after a .v argument and reads bit i of a port with
@@ -24,6 +24,14 @@ $(COSIM)/sar_cosim.so: rtl/sar_cosim.sv rtl/sar_logic.sv $(COSIM)/shim/verilator
 	cd $(COSIM) && ngspice vlnggen sar_cosim.v ../../rtl/sar_logic.sv > vlnggen.log 2>&1 || (tail -20 vlnggen.log; false)
 	test -f $@ || (tail -20 $(COSIM)/vlnggen.log; false)
 
+# DAC ARRAY LAYOUT
+# klayout.db comes with the kit's Python, not with the system's
+PYTHON_EXE ?= python3
+layout: build/gds/dac_array.gds
+
+build/gds/dac_array.gds: layout/dac_array.py layout/dac_rules.toml spice/dac_array.spice scripts/dac_sweep.py
+	$(PYTHON_EXE) layout/dac_array.py
+
 # TESTS AND SIGN-OFF
 test:
 	python3 -m pytest -q tests
@@ -37,6 +45,11 @@ check: test signoff
 
 convert: all
 	signoff sim signoff/yelcap_sar.toml convert --corner tt
+
+# BLOCK BENCHES AT THE CROSSING CORNERS
+# outside CI; writes doc/notes/crossings.md
+crossings: all
+	python3 scripts/crossings.py
 
 # PARASITIC BOUNDS OF THE SPLIT DAC
 dac-rules:

@@ -75,12 +75,12 @@ XC1_1 top_l bot1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XC0_0 top_l bot0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 5 x 5 um, 53 fF at sigma 0.09%; the single unit of bit 0
 
 * BRIDGE
-* Its met3 plate is part of top_m. The 0.015 um of extra length adds 0.155 fF,
-* which is 1/31 of the 4.8 fF that top_l carries to ground with its reset switch.
-XCbridge top_l top_m sky130_fd_pr__cap_mim_m3_1 w=5 l=5.015 $ Cu (1 + C_TS,l/(31 Cu)) for C_TS,l = 4.8 fF
+* Its met3 plate is part of top_m. It is drawn as a unit, and the top_l met4 over
+* its plate adds C_TS,l/31 of wiring, so that MIM and wiring give Cu (1 + C_TS,l/(31 Cu)).
+XCbridge top_l top_m sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ a unit MIM; its trim is wiring, which keeps pace with C_TS,l at the cap corners
 
-* DUMMY RING
-XCdummy0 avss avss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ ring around the 8 x 8 core of 63 units and the bridge
+* DUMMIES
+XCdummy0 avss avss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 48 in all: the ring, the column between the arrays, one beside each array's 31 units, and one above the bridge
 XCdummy1 avss avss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCdummy2 avss avss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCdummy3 avss avss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
@@ -116,18 +116,16 @@ XCdummy32 avss avss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCdummy33 avss avss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCdummy34 avss avss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCdummy35 avss avss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-
-* WIRE LOADS
-Cw_top_m top_m avss 6f $ 150 um of met4 over the MSB units and out to the comparator, fringe to the shield
-Cw_top_l top_l avss 3.8f $ 100 um of met4 over the LSB units, 36 aF/um to the shield at 2 um on one side
-Cw_bot9 bot9 avss 18f $ 220 um of met2 at 0.08 fF/um: 16 spread units and the trunk
-Cw_bot8 bot8 avss 11f $ 140 um of met2 at 0.08 fF/um
-Cw_bot7 bot7 avss 7f $ 90 um of met2 at 0.08 fF/um
-Cw_bot6 bot6 avss 5f $ 60 um of met2 at 0.08 fF/um
-Cw_bot5 bot5 avss 4f $ 50 um of met2 at 0.08 fF/um
-Cw_bot4 bot4 avss 18f $ 220 um of met2 at 0.08 fF/um: 16 spread units and the trunk
-Cw_bot3 bot3 avss 11f $ 140 um of met2 at 0.08 fF/um
-Cw_bot2 bot2 avss 7f $ 90 um of met2 at 0.08 fF/um
-Cw_bot1 bot1 avss 5f $ 60 um of met2 at 0.08 fF/um
-Cw_bot0 bot0 avss 4f $ 50 um of met2 at 0.08 fF/um
+XCdummy36 avss avss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCdummy37 avss avss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCdummy38 avss avss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCdummy39 avss avss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCdummy40 avss avss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCdummy41 avss avss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCdummy42 avss avss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCdummy43 avss avss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCdummy44 avss avss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCdummy45 avss avss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCdummy46 avss avss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCdummy47 avss avss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 .ends
