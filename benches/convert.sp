@@ -22,7 +22,10 @@ Vinn vinn_source 0 pwl(0 {0.6-vd0/2} 1240n {0.6-vd0/2} 1250n {0.6-vd1/2} 2240n {
 
 .control
 save v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0) v(valid)
-tran 0.5n 8.6u
+* One ngspice thread a run. The explicit 2 ns step limit gives the same codes as
+* 0.25 ns at less than half the cost of the default, whose codes differ.
+set num_threads=1
+tran 0.5n 8.6u 0 2n
 * CODES
 * data holds each result from its valid pulse until the next, 1 us later
 let code = 512*(v(data9) gt 0.8)+256*(v(data8) gt 0.8)+128*(v(data7) gt 0.8)+64*(v(data6) gt 0.8)+32*(v(data5) gt 0.8)+16*(v(data4) gt 0.8)+8*(v(data3) gt 0.8)+4*(v(data2) gt 0.8)+2*(v(data1) gt 0.8)+(v(data0) gt 0.8)

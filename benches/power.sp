@@ -11,7 +11,6 @@ yelcap_sar supply and reference power at 1 MS/s
 Vinp vinp_source 0 pwl(0 {0.6+vd0/2} 1240n {0.6+vd0/2} 1250n {0.6+vd1/2} 2240n {0.6+vd1/2} 2250n {0.6+vd0/2})
 Vinn vinn_source 0 pwl(0 {0.6-vd0/2} 1240n {0.6-vd0/2} 1250n {0.6-vd1/2} 2240n {0.6-vd1/2} 2250n {0.6-vd0/2})
 
-.tran 0.5n 3.6u
 
 * AVERAGES OVER TWO WHOLE CONVERSIONS
 .meas tran avdd_current avg i(Vavdd) from=1.5u to=3.5u
@@ -21,4 +20,11 @@ Vinn vinn_source 0 pwl(0 {0.6-vd0/2} 1240n {0.6-vd0/2} 1250n {0.6-vd1/2} 2240n {
 .meas tran dvdd_uw param='-dvdd_current*dvdd*1e6'
 .meas tran vref_uw param='-vref_current*1.2*1e6'
 .meas tran analog_uw param='avdd_uw+dvdd_uw+vref_uw'
+.control
+* One ngspice thread a run. The explicit 2 ns step limit gives the same codes as
+* 0.25 ns at less than half the cost of the default, whose codes differ.
+set num_threads=1
+save i(Vavdd) i(Vdvdd) i(Vref_board)
+tran 0.5n 3.6u 0 2n
+.endc
 .end

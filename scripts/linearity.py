@@ -88,3 +88,16 @@ def max_shift(quiet, noisy_runs):
         if len(run) != len(quiet):
             raise MeasurementError(f"expected {len(quiet)} codes a run, got {len(run)}")
     return max(abs(code - reference) for run in noisy_runs for code, reference in zip(run, quiet))
+
+
+def narrow(interval, code_mid):
+    """One bisection step on (lo, code_lo, hi, code_hi), given the code at the midpoint.
+
+    The two ends always keep different codes, so a code transition stays inside."""
+    lo, code_lo, hi, code_hi = interval
+    if code_lo == code_hi:
+        raise MeasurementError(f"no code transition between {lo:+.4f} and {hi:+.4f} LSB (both code {code_lo})")
+    mid = (lo + hi) / 2
+    if code_mid == code_lo:
+        return (mid, code_mid, hi, code_hi)
+    return (lo, code_lo, mid, code_mid)

@@ -1,4 +1,4 @@
-"""Codes at three DC inputs, quiet and with supply noise at two phases, run side by side."""
+"""Codes at three DC inputs, each placed beside a code transition, quiet and with supply noise at two phases."""
 
 import os
 import sys
@@ -7,17 +7,52 @@ from pathlib import Path
 import linearity
 import spicedeck
 
-RUNS = {"quiet": {"noise": 0, "phase": 0}, "comparator_edge": {"noise": 1, "phase": 0}, "dac_edge": {"noise": 1, "phase": 1}}
+LEVELS = 3
+# Above: the input sits just above a transition, so a fall of 1/8 LSB moves one code
+# and of 1.125 LSB two. Below: the same for a rise.
+SIDES = ("above", "below", "above")
+HALF_WINDOW_LSB = 1.0
+ROUNDS = 4
+NOISY = {"comparator_edge": {"noise": 1, "phase": 0}, "dac_edge": {"noise": 1, "phase": 1}}
+
+
+def offsets(values):
+    return {f"offset{level}": f"{value:.6f}" for level, value in enumerate(values)}
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/supply_noise"))
     deck = spicedeck.ROOT / "benches" / "supply_noise.sp"
-    logs = spicedeck.run({name: spicedeck.compose(deck, settings) for name, settings in RUNS.items()}, folder)
-    codes = {name: linearity.parse_codes(logs[name], count=3) for name in RUNS}
-    for name, run in codes.items():
+
+    def convert(runs):
+        logs = spicedeck.run({name: spicedeck.compose(deck, settings) for name, settings in runs.items()}, folder)
+        return {name: linearity.parse_codes(logs[name], count=LEVELS) for name in runs}
+
+    # TRANSITION SEARCH, QUIET
+    # Two LSB wide to start, halved each round down to 1/8 LSB.
+    ends = convert({"search_low": {"noise": 0, **offsets([-HALF_WINDOW_LSB] * LEVELS)},
+                    "search_high": {"noise": 0, **offsets([HALF_WINDOW_LSB] * LEVELS)}})
+    intervals = [(-HALF_WINDOW_LSB, ends["search_low"][k], HALF_WINDOW_LSB, ends["search_high"][k]) for k in range(LEVELS)]
+    for round_index in range(1, ROUNDS + 1):
+        mids = [(lo + hi) / 2 for lo, _, hi, _ in intervals]
+        codes = convert({f"search{round_index}": {"noise": 0, **offsets(mids)}})[f"search{round_index}"]
+        intervals = [linearity.narrow(interval, code) for interval, code in zip(intervals, codes)]
+
+    chosen, quiet = [], []
+    for (lo, code_lo, hi, code_hi), side in zip(intervals, SIDES):
+        chosen.append(hi if side == "above" else lo)
+        quiet.append(code_hi if side == "above" else code_lo)
+    for level, ((lo, code_lo, hi, code_hi), side) in enumerate(zip(intervals, SIDES)):
+        print(f"level {level}: transition {code_lo} to {code_hi} between {lo:+.4f} and {hi:+.4f} LSB, "
+              f"input {chosen[level]:+.4f} LSB ({side})")
+        print(f"transition{level}_lsb = {(lo + hi) / 2:.4f}")
+
+    # SUPPLY NOISE AT THE CHOSEN INPUTS
+    noisy = convert({name: {**settings, **offsets(chosen)} for name, settings in NOISY.items()})
+    print(f"codes quiet: {' '.join(map(str, quiet))}")
+    for name, run in noisy.items():
         print(f"codes {name}: {' '.join(map(str, run))}")
-    shift = linearity.max_shift(codes["quiet"], [codes[name] for name in RUNS if name != "quiet"])
+    shift = linearity.max_shift(quiet, list(noisy.values()))
     print(f"max_shift_lsb = {shift}")
 
 

@@ -117,3 +117,31 @@ def test_max_shift_refuses_short_or_missing_runs():
         linearity.max_shift([100, 511, 900], [[100, 511]])
     with pytest.raises(MeasurementError):
         linearity.max_shift([100, 511, 900], [])
+
+
+def search(transition, rounds=4):
+    """Bisection of an ideal quantiser whose code steps from 600 to 601 at the given input."""
+    def code(x):
+        return 601 if x >= transition else 600
+    interval = (-1.0, code(-1.0), 1.0, code(1.0))
+    for _ in range(rounds):
+        interval = linearity.narrow(interval, code((interval[0] + interval[2]) / 2))
+    return interval
+
+
+@pytest.mark.parametrize("transition", [0.3, -0.3, 0.93, -0.99])
+def test_narrow_closes_on_the_transition_to_an_eighth(transition):
+    lo, code_lo, hi, code_hi = search(transition)
+    assert hi - lo == pytest.approx(0.125)
+    assert lo < transition <= hi
+    assert (code_lo, code_hi) == (600, 601)
+
+
+def test_narrow_keeps_the_side_of_the_step_in_both_orders():
+    assert linearity.narrow((-1.0, 600, 1.0, 601), 600) == (0.0, 600, 1.0, 601)
+    assert linearity.narrow((-1.0, 600, 1.0, 601), 601) == (-1.0, 600, 0.0, 601)
+
+
+def test_narrow_refuses_an_interval_without_a_transition():
+    with pytest.raises(linearity.MeasurementError):
+        linearity.narrow((-1.0, 600, 1.0, 600), 600)

@@ -19,3 +19,43 @@ with `let` and `meas` on the saved nodes.
 With both a `.tran` card and `run` in the control block, ngspice in batch mode
 ran the whole transient twice. The benches that read codes in a control block
 now give the analysis there (`tran 0.5n ...`) and have no `.tran` card.
+
+## Cost of a converter transient
+
+A clean clone of main took 856 s of wall time and 108 CPU-minutes for CI on an
+8-core machine, where about 12 minutes had been recorded. Two things made the
+converter transients expensive.
+
+- ngspice runs its model evaluation on two OpenMP threads unless told otherwise,
+  and the converter decks never set `num_threads`. On a busy machine the second
+  thread costs CPU time and saves little wall time.
+- With `tran 0.5n T` and no step limit given, ngspice limited its step to the
+  0.5 ns print step and took many rejected points at the logic edges.
+
+We timed the quiet deck of supply_noise (3.6 us) and the convert deck (8.6 us, four
+offsets) at tt, one process a deck, with `/usr/bin/time` (user seconds). The last
+column is taken from the convert deck where it was run, else from the quiet deck.
+
+| Settings | supply_noise quiet | convert, per deck | CPU-s per simulated us |
+|---|---|---|---|
+| as committed (two threads, no step limit) | 106.6 | not run | 29.6 |
+| `num_threads=1`, no step limit | 67.7 | 174 to 191 | 20.9 |
+| `num_threads=1`, step limit 0.25 ns | not run | 135 to 136 | 15.8 |
+| `num_threads=1`, step limit 1 ns | not run | 99 to 100 | 11.6 |
+| `num_threads=1`, step limit 2 ns | not run | 86 to 87 | 10.1 |
+| `num_threads=1`, step limit 5 ns | 53.5 | 90 to 98 | 11.0 |
+| `num_threads=1`, step limit 2 ns, reltol 1e-4 | not run | 124 to 126 | 14.5 |
+| `num_threads=1`, step limit 10 ns, trtol 10 | 45.6 | 127 to 140 | 15.6 |
+
+Every run with an explicit step limit from 0.25 ns to 5 ns, and the run with a
+tenfold tighter reltol, gave the same 32 codes of the convert bench. The runs
+without a step limit differed from them by one code at five of the 32 conversions
+(offset -3/8 LSB at the levels of codes 192, 704 and 960, offset +3/8 LSB at those
+of codes 64 and 832), all inputs within 3/8 LSB of a transition. We take the
+converged codes as the reference, so the default was the less accurate setting.
+trtol 10 changed no code of the supply_noise deck but cost more in the convert deck
+and was dropped.
+
+The converter decks (convert, supply_noise, overrange, power) now set
+`num_threads=1` and a 2 ns step limit. That cuts the CPU time of a converter
+transient from 29.6 to 10.1 CPU-seconds per simulated microsecond, about a third.
