@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Parasitic sweeps of the split DAC at tt and the layout rules that follow from them."""
+"""Parasitic sweeps of the split DAC at three corners and the layout rules that follow from them."""
 
 import argparse
 import math
@@ -21,12 +21,18 @@ RUN_DIR = ROOT / "build" / "dac_sweep"
 RULES = ROOT / "layout" / "dac_rules.toml"
 PLOTS = ROOT / "doc" / "img"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-MODELS = PDK_ROOT / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+MODELS = PDK_ROOT / "sky130A" / "libs.tech" / "combined"
 KIT_CELLS = PDK_ROOT / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
 MAGIC_TECH = PDK_ROOT / "sky130A" / "libs.tech" / "magic" / "sky130A.tech"
 
-CORNER = {"name": "tt", "section": "tt", "vdd": 1.8, "dvdd": 1.8, "temp": 27}
-JOBS = 2
+# The corners of the converter's sign-off, with the kit's resistor and capacitor
+# corners that go with them
+CORNERS = (
+    {"name": "tt", "process": "tt", "rescap": "typical", "vdd": 1.8, "dvdd": 1.8, "temp": 27},
+    {"name": "ss_1v62_m40", "process": "ss", "rescap": "high", "vdd": 1.62, "dvdd": 1.62, "temp": -40},
+    {"name": "ff_1v98_125", "process": "ff", "rescap": "low", "vdd": 1.98, "dvdd": 1.98, "temp": 125},
+)
+JOBS = 3
 RUN_MINUTES = 10
 
 # The kit's MIM figures (sw_cap_mim_ca, sw_cap_mim_dw): 2 fF/um2 on a side grown by 0.15 um
@@ -38,6 +44,16 @@ VREF = 1.2
 WIRE_TOP_L_FF = 3.8
 WIRE_TOP_M_FF = 6.0
 TOP_L_SIZING_FF = 4.8
+
+# The schematic's wire estimates from before the array was drawn, on both sides.
+# The drawn array replaced them with its extraction, so the sweeps add them here
+# and stay the pre-layout synthesis that the layout rules come from.
+WIRE_ESTIMATES = [
+    f"Cw_top_m top_m 0 {WIRE_TOP_M_FF}f", f"Cw_top_l top_l 0 {WIRE_TOP_L_FF}f",
+    f"Cw_top_m_p top_m_p 0 {WIRE_TOP_M_FF}f", f"Cw_top_l_p top_l_p 0 {WIRE_TOP_L_FF}f",
+    # the 0.015 um of extra bridge length that sized the schematic bridge for 4.8 fF on top_l
+    "Cbridge_trim top_l top_m 0.155f", "Cbridge_trim_p top_l_p top_m_p 0.155f",
+]
 
 
 @dataclass(frozen=True)
@@ -86,13 +102,13 @@ def parse_figures(text):
     return figures
 
 
-def weights_from_log(text):
-    """Bit weights in mV, bit 0 first, from the log of one run of the deck."""
+def weights_from_log(text, prefix="weight"):
+    """Bit weights in mV, bit 0 first, from the log of one run of the deck (N side by default)."""
     figures = parse_figures(text)
-    missing = [k for k in range(10) if f"weight{k}_mv" not in figures]
+    missing = [k for k in range(10) if f"{prefix}{k}_mv" not in figures]
     if missing:
-        raise ValueError(f"no weight for bits {missing} in the simulation log")
-    return [figures[f"weight{k}_mv"] for k in range(10)]
+        raise ValueError(f"no {prefix} for bits {missing} in the simulation log")
+    return [figures[f"{prefix}{k}_mv"] for k in range(10)]
 
 
 def top_m_load_ff(weights):
@@ -111,18 +127,32 @@ def kit_cell(name):
     return match.group(0) + "\n"
 
 
-def deck_text(param, value_ff):
-    lines = [
-        f"* DAC weights at {CORNER['name']}, {param or 'no parasitic'} = {value_ff:g} fF",
-        f".lib {MODELS} {CORNER['section']}",
-        f".temp {CORNER['temp']}",
-        f".param vdd={CORNER['vdd']} dvdd={CORNER['dvdd']}",
-        ".include kit_cells.spice",
+def model_lines(corner):
+    """The kit's continuous models at one corner, as the combined library's sections load them."""
+    process, rescap = corner["process"], corner["rescap"]
+    level = {"typical": "nom"}.get(rescap, rescap)
+    lines = [".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"]
+    names = [f"continuous/parameters_fet_{process}.spice", f"continuous/parameters_res_{level}.spice",
+             f"continuous/parameters_cap_{level}.spice"]
+    names += [f"continuous/models_{kind}.spice" for kind in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
+    names += [f"corners/{process}.spice", f"corners/{process}/specialized_cells.spice",
+              f"rescap/res_{rescap}__cap_{rescap}.spice", f"rescap/res_{rescap}__cap_{rescap}__lin.spice"]
+    return lines + [f".include {MODELS / name}" for name in names]
+
+
+def deck_text(corner, param, value_ff):
+    lines = [f"* DAC weights at {corner['name']}, {param or 'no parasitic'} = {value_ff:g} fF"]
+    lines += model_lines(corner)
+    lines += [
+        f".temp {corner['temp']}",
+        f".param vdd={corner['vdd']} dvdd={corner['dvdd']}",
+        f".include {RUN_DIR / 'kit_cells.spice'}",
         ".control",
         "set num_threads=1",
         ".endc",
         f".include {DECK}",
     ]
+    lines += WIRE_ESTIMATES
     if param:
         lines.append(f".param {param}={value_ff:g}f")
     lines.append(".end")
@@ -130,29 +160,36 @@ def deck_text(param, value_ff):
 
 
 def run_all(reuse=False):
-    jobs = {"base": ("base", 0.0)}
-    for sweep in SWEEPS:
-        for index, value in enumerate(sweep.values_ff):
-            if value > 0:
-                jobs[f"{sweep.param}_{index}"] = (sweep.param, float(value))
+    """Weights of every sweep point, keyed by (corner, parameter, value), all corners side by side."""
+    jobs = {}
+    for corner in CORNERS:
+        jobs[f"{corner['name']}/base"] = (corner["name"], "base", 0.0)
+        for sweep in SWEEPS:
+            for index, value in enumerate(sweep.values_ff):
+                if value > 0:
+                    jobs[f"{corner['name']}/{sweep.param}_{index}"] = (corner["name"], sweep.param, float(value))
     if reuse:
         return {key: weights_from_log((RUN_DIR / f"{name}.log").read_text()) for name, key in jobs.items()}
-    RUN_DIR.mkdir(parents=True, exist_ok=True)
-    (RUN_DIR / "kit_cells.spice").write_text(kit_cell("sky130_fd_sc_hd__buf_2"))
-    decks = {name: deck_text(None if param == "base" else param, value) for name, (param, value) in jobs.items()}
+    for corner in CORNERS:
+        (RUN_DIR / corner["name"]).mkdir(parents=True, exist_ok=True)
+    (RUN_DIR / "kit_cells.spice").write_text(kit_cell("sky130_fd_sc_hd__buf_2") + kit_cell("sky130_fd_sc_hd__inv_2"))
+    by_name = {corner["name"]: corner for corner in CORNERS}
+    decks = {name: deck_text(by_name[corner], None if param == "base" else param, value)
+             for name, (corner, param, value) in jobs.items()}
     logs = spicedeck.run(decks, RUN_DIR, minutes=RUN_MINUTES, jobs=JOBS)
     return {key: weights_from_log(logs[name]) for name, key in jobs.items()}
 
 
 # BOUNDS
 
-def bounds(results):
-    base = results[("base", 0.0)]
+def corner_bounds(results, corner):
+    """Bound of each parasitic at one corner, with the points of its sweep."""
+    base = results[(corner, "base", 0.0)]
     rows = []
     for sweep in SWEEPS:
         points = []
         for value in sweep.values_ff:
-            weights = base if value == 0 else results[(sweep.param, float(value))]
+            weights = base if value == 0 else results[(corner, sweep.param, float(value))]
             code, change = dac_dnl.dnl_change(weights, base)
             points.append({"value_ff": float(value), "code": code, "dnl_change_lsb": change,
                            "net_step_lsb": dac_dnl.net_step(weights),
@@ -161,7 +198,7 @@ def bounds(results):
         bound, reached = dac_dnl.crossing(values, [p["dnl_change_lsb"] for p in points], sweep.share_lsb)
         slope = np.polyfit(values, [p["dnl_change_lsb"] for p in points], 1)[0]
         row = {"sweep": sweep, "points": points, "bound_ff": bound, "reached": reached,
-               "slope_lsb_per_ff": float(slope), "limited_by": "DNL share"}
+               "slope_lsb_per_ff": float(slope), "limited_by": "DNL share", "corner": corner}
         if sweep.param == "c_ts_m":
             gain_bound, gain_reached = dac_dnl.crossing(
                 values, [p["top_m_load_ff"] for p in points], TOP_M_LOAD_LIMIT_FF)
@@ -170,6 +207,19 @@ def bounds(results):
                 row.update(bound_ff=gain_bound, reached=True, limited_by="top_m load of 2 Cu (gain)")
         rows.append(row)
     return base, rows
+
+
+def bounds(results):
+    """Per corner, the baseline weights and bound rows; and for each parasitic the row of the
+    corner with the tightest bound, which the layout obeys."""
+    per_corner = {corner["name"]: corner_bounds(results, corner["name"]) for corner in CORNERS}
+    tightest = []
+    for index, sweep in enumerate(SWEEPS):
+        candidates = [per_corner[corner["name"]][1][index] for corner in CORNERS]
+        row = dict(min(candidates, key=lambda candidate: candidate["bound_ff"]))
+        row["by_corner"] = {candidate["corner"]: candidate for candidate in candidates}
+        tightest.append(row)
+    return per_corner, tightest
 
 
 # LAYOUT LIMITS FROM THE MAGIC TECH FILE
@@ -262,20 +312,23 @@ def number(value, digits=4):
     return f"{value:.{digits}g}"
 
 
-def write_rules(base, rows, tech, limits, path=RULES):
+def write_rules(per_corner, rows, tech, limits, path=RULES):
+    base = per_corner["tt"][0]
+    names = [corner["name"] for corner in CORNERS]
     sidewall, offset = tech["sidewall_m4"]
     out = []
     add = out.append
     add("# Generated by scripts/dac_sweep.py. Do not edit: rerun `python3 scripts/dac_sweep.py`.")
     add("# Bounds on the split DAC's parasitics from sweeps of the schematic DAC (drivers and kit")
-    add(f"# capacitors, one side) at {CORNER['name']}, and the layout limits that follow from them.")
+    add(f"# capacitors, one side) at {', '.join(names)}, and the layout limits that follow from them.")
+    add("# Each bound is the tightest of the corners, and set_by names the corner that set it.")
     add("")
     add("[source]")
     add('deck = "benches/dac_weights.sp"')
-    add(f'corner = "{CORNER["name"]}"')
-    add(f'models = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice {CORNER["section"]}"')
-    add(f'supply_v = {CORNER["vdd"]}')
-    add(f'temp_c = {CORNER["temp"]}')
+    add("corners = [" + ", ".join(f'"{name}"' for name in names) + "]")
+    add('models = "$PDK_ROOT/sky130A/libs.tech/combined, continuous models with the corner\'s resistors and capacitors"')
+    add("supply_v = [" + ", ".join(str(corner["vdd"]) for corner in CORNERS) + "]")
+    add("temp_c = [" + ", ".join(str(corner["temp"]) for corner in CORNERS) + "]")
     add('tech = "$PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech"')
     add(f"unit_ff = {number(UNIT_FF)}")
     add('reading = "top_m 31 ns after each ctl edge, each bit set from the sampling code"')
@@ -301,6 +354,10 @@ def write_rules(base, rows, tech, limits, path=RULES):
     add(f"worst_dnl_lsb = {worst:.4f}")
     add(f"worst_dnl_code = {code}")
     add(f"top_m_load_ff = {top_m_load_ff(base):.4g}  # besides the MSB array and the bridge path")
+    add("net_step_lsb_by_corner = {" + ", ".join(
+        f"{name} = {dac_dnl.net_step(per_corner[name][0]):.4f}" for name in names) + "}")
+    add("worst_dnl_lsb_by_corner = {" + ", ".join(
+        f"{name} = {dac_dnl.worst_dnl(per_corner[name][0])[1]:.4f}" for name in names) + "}")
     add("")
     add("# BOUNDS")
     add("# bound_ff is the largest added value whose DNL change stays within the share, taken")
@@ -312,12 +369,16 @@ def write_rules(base, rows, tech, limits, path=RULES):
         add(f'name = "{sweep.title}"')
         add(f'between = "{sweep.between}"')
         add(f"bound_ff = {number(row['bound_ff'])}")
+        add(f'set_by = "{row["corner"]}"')
+        add("bound_ff_by_corner = {" + ", ".join(
+            f"{name} = {number(row['by_corner'][name]['bound_ff'])}" for name in names) + "}")
         add(f"share_lsb = {sweep.share_lsb}")
         add(f"reached = {'true' if row['reached'] else 'false'}")
         add(f'limited_by = "{row["limited_by"]}"')
         add(f"slope_lsb_per_ff = {number(row['slope_lsb_per_ff'])}")
         if "gain_bound_ff" in row:
             add(f"gain_bound_ff = {number(row['gain_bound_ff'])}  # top_m load reaches 2 Cu")
+        add(f"# swept points at {row['corner']}")
         add(f"swept_ff = [{', '.join(number(p['value_ff']) for p in row['points'])}]")
         changes = ", ".join(f"{p['dnl_change_lsb']:.4f}" for p in row["points"])
         steps = ", ".join(f"{p['net_step_lsb']:.4f}" for p in row["points"])
@@ -399,20 +460,23 @@ def plot(rows, folder=PLOTS):
     import matplotlib.pyplot as plt
 
     folder.mkdir(parents=True, exist_ok=True)
+    colours = {"tt": "tab:blue", "ss_1v62_m40": "tab:purple", "ff_1v98_125": "tab:orange"}
     for row in rows:
         sweep = row["sweep"]
-        values = [p["value_ff"] for p in row["points"]]
-        changes = [p["dnl_change_lsb"] for p in row["points"]]
         figure, axes = plt.subplots(figsize=(4, 2.8), dpi=80)
-        axes.plot(values, changes, "o-", color="tab:blue")
+        for name, corner_row in row["by_corner"].items():
+            values = [p["value_ff"] for p in corner_row["points"]]
+            changes = [p["dnl_change_lsb"] for p in corner_row["points"]]
+            axes.plot(values, changes, "o-", markersize=3, color=colours[name], label=name)
         for sign in (1, -1):
             axes.axhline(sign * sweep.share_lsb, color="tab:red", linestyle="--", linewidth=1)
         if row["reached"]:
             axes.axvline(row["bound_ff"], color="tab:green", linewidth=1)
         axes.set_xlabel(f"{sweep.title} ({sweep.between}), fF", fontsize=8)
         axes.set_ylabel("DNL change, LSB", fontsize=8)
-        axes.set_title(f"schematic DAC at {CORNER['name']}: bound {number(row['bound_ff'], 3)} fF", fontsize=8)
+        axes.set_title(f"schematic DAC: bound {number(row['bound_ff'], 3)} fF, set at {row['corner']}", fontsize=8)
         axes.tick_params(labelsize=7)
+        axes.legend(fontsize=6)
         axes.grid(True, linewidth=0.3)
         figure.tight_layout()
         figure.savefig(folder / f"dac_sweep_{sweep.param}.png")
@@ -426,16 +490,17 @@ def main():
     arguments = parser.parse_args()
 
     results = run_all(arguments.reuse)
-    base, rows = bounds(results)
+    per_corner, rows = bounds(results)
     tech = tech_figures()
     limits = layout_limits(rows, tech)
-    write_rules(base, rows, tech, limits)
+    write_rules(per_corner, rows, tech, limits)
     if not arguments.no_plots:
         plot(rows)
     for row in rows:
-        print(f"{row['sweep'].param}: bound {number(row['bound_ff'])} fF ({row['limited_by']}, "
+        print(f"{row['sweep'].param}: bound {number(row['bound_ff'])} fF at {row['corner']} ({row['limited_by']}, "
               f"{'reached' if row['reached'] else 'not reached'})")
-    print(f"net step at tt: {dac_dnl.net_step(base):.4f} LSB")
+    for name, (base, _) in per_corner.items():
+        print(f"net step at {name}: {dac_dnl.net_step(base):.4f} LSB")
     print(f"wrote {RULES.relative_to(ROOT)}")
 
 

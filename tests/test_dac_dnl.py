@@ -162,3 +162,32 @@ def test_sidewall_matches_magic_extraction():
     # Two 100 um met4 strips 0.6 um apart extract 8.034 fF.
     sidewall, offset = TECH["sidewall_m4"]
     assert 100 * sidewall / (0.6 + offset) == pytest.approx(8034, rel=0.01)
+
+
+# FIGURES OF ONE WEIGHTS RUN
+
+import dac_weights_post  # noqa: E402
+
+
+def test_weights_figures_of_an_ideal_dac():
+    figures = dac_weights_post.figures([2.0 ** k for k in range(10)])
+    assert figures["dnl_max_lsb"] == pytest.approx(0, abs=1e-12)
+    assert figures["inl_max_lsb"] == pytest.approx(0, abs=1e-9)
+    assert figures["net_step_lsb"] == pytest.approx(1.0)
+
+
+def test_weights_figures_see_a_long_msb_of_either_sign():
+    # An MSB 0.5 LSB long puts +0.5 LSB of DNL at code 512 and bends INL by about 0.25.
+    for sign in (1, -1):
+        weights = [2.0 ** k for k in range(10)]
+        weights[9] += sign * 0.5
+        figures = dac_weights_post.figures(weights)
+        assert figures["dnl_worst_code"] == 512
+        assert figures["dnl_worst_lsb"] == pytest.approx(sign * 0.5, rel=0.01)
+        assert figures["dnl_max_lsb"] == pytest.approx(0.5, rel=0.01)
+        assert figures["inl_max_lsb"] == pytest.approx(0.25, rel=0.02)
+
+
+def test_weights_figures_refuse_a_short_run():
+    with pytest.raises(ValueError):
+        dac_weights_post.figures([1.0] * 9)
