@@ -12,19 +12,27 @@ Vinp vinp_source 0 pwl(0 {0.6+vd0/2} 1240n {0.6+vd0/2} 1250n {0.6+vd1/2} 2240n {
 Vinn vinn_source 0 pwl(0 {0.6-vd0/2} 1240n {0.6-vd0/2} 1250n {0.6-vd1/2} 2240n {0.6-vd1/2} 2250n {0.6-vd0/2})
 
 
-* AVERAGES OVER TWO WHOLE CONVERSIONS
-.meas tran avdd_current avg i(Vavdd) from=1.5u to=3.5u
-.meas tran dvdd_current avg i(Vdvdd) from=1.5u to=3.5u
-.meas tran vref_current avg i(Vref_board) from=1.5u to=3.5u
-.meas tran avdd_uw param='-avdd_current*vdd*1e6'
-.meas tran dvdd_uw param='-dvdd_current*dvdd*1e6'
-.meas tran vref_uw param='-vref_current*1.2*1e6'
-.meas tran analog_uw param='avdd_uw+dvdd_uw+vref_uw'
+.csparam vdd_value={vdd}
+.csparam dvdd_value={dvdd}
+
 .control
 * One ngspice thread a run. The explicit 2 ns step limit gives the same codes as
 * 0.25 ns at less than half the cost of the default, whose codes differ.
 set num_threads=1
 save i(Vavdd) i(Vdvdd) i(Vref_board)
 tran 0.5n 3.6u 0 2n
+
+* AVERAGES OVER TWO WHOLE CONVERSIONS
+meas tran avdd_current avg i(Vavdd) from=1.5u to=3.5u
+meas tran dvdd_current avg i(Vdvdd) from=1.5u to=3.5u
+meas tran vref_current avg i(Vref_board) from=1.5u to=3.5u
+let avdd_uw = -avdd_current*vdd_value*1e6
+let dvdd_uw = -dvdd_current*dvdd_value*1e6
+let vref_uw = -vref_current*1.2*1e6
+let analog_uw = avdd_uw + dvdd_uw + vref_uw
+echo "avdd_uw = $&avdd_uw"
+echo "dvdd_uw = $&dvdd_uw"
+echo "vref_uw = $&vref_uw"
+echo "analog_uw = $&analog_uw"
 .endc
 .end

@@ -29,9 +29,8 @@ stands in ``signoff/pending``.
        top_l_n and the largest gate voltage of each top-node switch against either
        channel terminal. Rows ``dr1_top_l_p_low`` (at least -0.1 V),
        ``dr1_top_l_n_high`` (at most 1.3 V) and ``dr1_switch_vgd`` (at most 2.03 V)
-       hold it at tt and ff_1v98_125. In the first whole run top_l stayed within
-       0.06 to 1.12 V, but lsb_reset_n's gate against top_l_n reached 2.040 V at
-       ff_1v98_125, so ``dr1_switch_vgd`` is open.
+       hold it at tt and ff_1v98_125. lsb_reset_n's gate once reached 2.040 V
+       against top_l_n at ff_1v98_125 (DR11).
    * - DR2
      - One noiseless conversion per level puts quantization into the two-point
        fit. An ideal converter with gain 1023/1024 and +0.1 LSB offset reads
@@ -63,30 +62,35 @@ stands in ``signoff/pending``.
        bottom net beside or beneath it, and top_m to any bottom net is bounded at
        0.05 fF in total.
      - The bound and the rules that follow from it are in
-       ``layout/dac_rules.toml``, from the parasitic sweeps. The listing of
-       extracted top-to-bottom capacitors and the planted layout fault come with
-       the drawn array, which is not drawn yet.
+       ``layout/dac_rules.toml``, from the parasitic sweeps, and
+       ``layout/dac_array.py`` draws the bridge so. ``scripts/dac_couplings.py``
+       lists every extracted capacitor from top_m or top_l to a bottom net against
+       its bound (top_m 0.027 fF against 0.042 fF). The planted fault
+       ``bottom_net_under_bridge`` routes bot9 under the bridge, reads 0.19 to
+       0.25 LSB of DNL and fails the row ``dac_array_dnl`` (at most 0.14 LSB)
+       at every corner.
    * - DR5
      - About 4.8 fF on top_l to substrate shifts every 32nd code by +0.088 LSB,
        above a plain 3 fF bound.
      - minor
      - The bridge is sized from the top_l parasitic, Cb = Cu (1 + C_TS,l/(31 Cu)),
        and the bound applies to the net step at every 32nd code, 1 ± 0.05 LSB.
-     - The schematic bridge is sized from the estimated top_l load, and the sweep
-       of C_TS on top_l and C_TT in ``scripts/dac_sweep.py`` writes the net step
-       into ``layout/dac_rules.toml``. The run on the extracted array at each
-       corner comes with the drawn array.
+     - The drawn bridge is a unit MIM with a top_l met4 trim sized from the
+       extracted top_l load (54.482 fF drawn against 54.483 fF needed). The rows
+       ``dac_array_split_step_low`` and ``dac_array_split_step_high`` of the
+       array's own configuration hold the step at every 32nd code of the
+       extracted array within 0.95 to 1.05 LSB at three corners (0.981 to
+       0.996 LSB).
    * - DR6
      - A stress rule taken between any two terminals fails the boosted gate
        against its grounded bulk (3.07 V at ff_1v98_125), which is sound.
      - minor
      - Vgs, Vgd and Vds stay at or below 2.03 V; gate to bulk is exempt while the
        channel is inverted.
-     - ``benches/bootstrap.sp`` runs with vin at 1.2 V and the 50 mV AVDD tone and
-       prints the largest Vgs, Vgd and Vds of every device of the switch, at each
-       corner, held at 2.03 V by rows of the project's own. At ff_1v98_125 the
-       delay inverters and the bottom-plate reset device read 2.06 V (Vgs and Vds)
-       and 2.10 V (Vgd), so those rows are open.
+     - ``benches/bootstrap.sp`` runs with vin at 1.2 V and with a full-scale
+       step, both with the 50 mV AVDD tone, and prints the largest Vgs, Vgd and
+       Vds of every device of the switch at each corner, held at 2.03 V by rows of
+       the project's own (DR10).
    * - DR7
      - The droop allowance (0.25 LSB) exceeded the switch's whole budget, and the
        model took no leakage.
@@ -102,6 +106,149 @@ stands in ``signoff/pending``.
      - minor
      - Faults and build are in the run-time table, and each fault aims at the
        cheapest row that catches it.
-     - The README records the wall and CPU time of the first whole CI run
-       (2.5 minutes, without faults, model or layout). The planted faults are not
-       built yet.
+     - The README records the wall and CPU time of the last whole CI run on a
+       clean clone (DR16). The circuit and layout faults are built; the model and
+       logic faults are not.
+
+Repairs after the first landing
+-------------------------------
+
+The first whole transistor converter showed the cases below. Each repair that
+changed the design is listed with its failing case, the fix and the run that
+covers it. The preamplifier change (DR9) changed the architecture, so it was
+reviewed as the plan was, before it was built, by a reviewer who had no part in
+it and got only the specification, the plan and the change. That review worked
+the change in ngspice at the worst corners and the supply crossings and found
+the two cases DR18 and DR19; everything else it worked (the cancellation, the
+timing of the clamp against the sampling switch, settling before the first
+decision, the latch common mode at the first decision, kickback, headroom,
+power and start-up) held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR9
+     - The preamplifier's outputs sat at their rails through tracking for any
+       input beyond about ±0.15 V and balanced only at the last decisions, so the
+       input pair's gate charge on top_m differed between sampling and the last
+       decision by input and sign. The converter read +0.57 LSB at code 192 and
+       -0.57 LSB at code 832 at tt, and a 1 LSB step across mid-scale at
+       ff_1v98_125. The charge bench read 0.50 LSB at tt and 0.56 LSB at
+       ff_1v98_125 after a two-point fit.
+     - major
+     - While tracking, an nfet clamps the preamplifier's tail to AVSS, so both
+       input devices are off at the sampling instant for every input. The
+       remaining charge difference is linear in the input, a gain error.
+     - ``benches/preamp_charge.sp`` measures the charge taken from each top_m
+       between sampling and the last decision against input; the row
+       ``preamp_input_charge`` holds it at 0.1 LSB at every corner (0.010, 0.016
+       and 0.014 LSB at tt, ss_1v62_m40 and ff_1v98_125). The convert rows show
+       the converter: 0.36 LSB at tt, 0.21 LSB at ss_1v62_m40 and 0.14 LSB at ff_1v98_125 on the extracted array, of which up to 0.21 LSB is the quantization that four offsets leave. The aim of 0.3 LSB is missed at tt.
+   * - DR10
+     - At ff_1v98_125 the delay inverters and the bottom-plate reset device of
+       the sampling switch overshot 2.03 V (2.06 V Vgs and Vds, 2.10 V Vgd), and a
+       full-scale input step drove the pass device to 2.21 V Vgs, which no row
+       held.
+     - major
+     - The switch runs from a local supply filtered from AVDD (200 kohm and
+       4 pF), its boost plate is released slowly so that the step no longer lifts
+       the gate, and the stress figures include the step case. The boost
+       capacitor stays at 0.5 pF, sized by this limit.
+     - Rows ``sample_switch_vgs``, ``sample_switch_vgd`` and
+       ``sample_switch_vds`` at every corner: 1.989 V Vgs, 1.991 V Vgd and 1.952 V Vds at ff_1v98_125, the worst corner.
+   * - DR11
+     - lsb_reset_n's gate, driven from DVDD at 1.98 V, reached 2.040 V against
+       top_l_n dipping below AVSS at ff_1v98_125.
+     - minor
+     - The gate is driven by a minimum inverter on VREF and swings to 1.2 V.
+     - Row ``dr1_switch_vgd``: 1.839 V at ff_1v98_125.
+   * - DR12
+     - bias_startup read its 90% point from the start of a 10 us ramp, so its
+       8.9 us at ss_1v62_m40 was mostly the ramp.
+     - minor
+     - The locked figure stays. The bench also starts the core from forced zero
+       current and from a 100 ns ramp and prints the time after the supply
+       settles.
+     - ``benches/bias_startup.sp``: 0.09 to 0.11 us from forced zero current and
+       0.05 to 0.15 us after the 100 ns ramp at the three corners.
+   * - DR13
+     - The supply-noise inputs sat at code centres, so a disturbance of up to
+       1.5 LSB passed as a 1 LSB move.
+     - major
+     - The bench bisects to 1/8 LSB for a code transition near each input and
+       converts there, two inputs just above a transition and one just below, so
+       a move of two codes needs only 1.125 LSB.
+     - Row ``supply_noise`` at every corner: 1 LSB at every corner, the limit. Each shift is one code at an input within 1/8 LSB of its transition.
+   * - DR14
+     - With perfectly matched halves the supply-noise bench could not show poor
+       supply rejection of an offset.
+     - major
+     - A row of the project's own runs the same bench with fixed-seed mismatch
+       draws, each draw the same for its quiet and noisy conversions. signoff
+       takes two draws at the least.
+     - Row ``supply_noise_mismatch``: 1 LSB in every draw at the three corners.
+   * - DR15
+     - Nothing converted inputs beyond full scale.
+     - minor
+     - A deck converts +1.3 V and -1.3 V differential, one leg 50 mV beyond each
+       rail, and a mid-scale input after each.
+     - Row ``overrange``: no failure at the three corners.
+   * - DR16
+     - CI took 856 s of wall time and 108 CPU-minutes, and a converter transient
+       about 26 CPU-seconds per simulated microsecond. ngspice ran two threads,
+       and its default step limit was both slower and less accurate than an
+       explicit one.
+     - major
+     - The converter decks run one thread with a 2 ns step limit, which gives the
+       codes of a 0.25 ns limit at about a third of the former CPU time. The
+       stress deck of DR1 keeps a 0.25 ns limit.
+     - The converter benches' note records the timings. CI_WALL_AND_CPU.
+   * - DR17
+     - The project had no error budget fixing the unit capacitor.
+     - minor
+     - The DAC synthesis note holds the budget. Mismatch sets the unit; the 5 x
+       5 um unit gives 3 sigma of 0.35 LSB of DNL at mid-scale for the two sides
+       together.
+     - Row ``dac_mismatch_dnl`` holds the transistor DAC's DNL over five draws at
+       0.5 LSB (0.013 to 0.267 LSB on the extracted array).
+   * - DR18
+     - Review of DR9: with the clamp gate on DVDD (1.98 V and its 100 mV square
+       wave), its Vgs and Vgd reached 2.08 V against the clamped tail.
+     - minor
+     - The clamp is driven by two inverters on AVDD that follow track, with a
+       small capacitor on the last so that the clamp opens about 1 ns after the
+       sampling switches.
+     - A scratch run at AVDD 2.03 V and DVDD 2.08 V read the clamp's gate at
+       2.030 V against its drain, with an overshoot to 2.038 V on the rising edge
+       of its drive. No row holds it (see the open points).
+   * - DR19
+     - Review of DR9: with a leg at -50 mV and AVDD at 1.98 V with its tone, the
+       clamped pair's gate sat 2.08 V below its n-well across a depleted channel,
+       outside the gate-to-bulk exemption.
+     - minor
+     - The pair has its own n-well, held one threshold below AVDD by an nfet
+       follower, so the gate-to-well voltage stays near 1.6 V while tracking.
+       Tying the well to the tail instead made the input charge error 0.23 LSB.
+     - ``benches/preamp_charge.sp`` and the comparator benches run with the
+       follower at every corner.
+   * - DR20
+     - The crossing runs read the sampling switch's Ron at 321 ohm at ff, 125 C
+       and AVDD 1.62 V, where the filtered supply gives the least boost.
+     - minor
+     - The pass device is 6 um wide.
+     - Row ``sample_switch_ron_hot_low`` (ff, AVDD 1.62 V): 243 ohm.
+
+Open points
+-----------
+
+- The stress limit of 2.03 V is AVDD at its highest with its tone. Gates driven
+  straight from DVDD, which reaches 2.08 V with its square wave, are not covered
+  by it: the first inverter of the sampling switch and of the clamp drive, and
+  every kit cell on DVDD. No row holds them, and the plan does not say which
+  limit applies there.

@@ -12,7 +12,7 @@ import matplotlib.pyplot as plt
 import linearity
 
 RUN = Path("build/signoff/yelcap_sar/spec/convert")
-OUTPUT = Path("doc/img/linearity_schematic.png")
+OUTPUT = Path("doc/img/linearity_extracted_dac.png")
 
 
 def errors_of(log):
@@ -36,7 +36,7 @@ def main():
         axes.axhline(limit, color="grey", linestyle="--", linewidth=0.8)
     axes.set_xlabel("level (code centre)")
     axes.set_ylabel("error after two-point fit (LSB)")
-    axes.set_title("yelcap_sar, schematic blocks, mean of four offsets")
+    axes.set_title("schematic blocks, extracted DAC, mean of four offsets", fontsize=10)
     axes.set_ylim(-1.5, 1.5)
     axes.grid(alpha=0.3)
     axes.legend(fontsize=8)

@@ -4,8 +4,8 @@ yelcap_sar converts a differential input of ±1.2 V into a 10-bit offset-binary 
 once every 16 cycles of a 16 MHz clock. This page gives the pins, the operating
 conditions and the conversion timing, and the curves behind the results table of the
 README. Every figure here comes from the schematic blocks (hand-written SPICE with
-estimated wire loads) in the signoff run named with it. Nothing is from an extracted
-layout or from the model yet.
+estimated wire loads) in the signoff run named with it, with the DAC array
+simulated from its extracted layout. Nothing is from the model yet.
 
 ## Pins
 
@@ -41,7 +41,7 @@ conversion samples at the eighth rising edge of clk after rst_n rises.
 
 ## Linearity
 
-![Errors after a two-point fit](img/linearity_schematic.png)
+![Errors after a two-point fit](img/linearity_extracted_dac.png)
 
 The convert bench converts eight DC levels at the centres of codes 64 + 128 k, each
 at offsets of -3/8, -1/8, +1/8 and +3/8 LSB, and fits a line through the mean codes
@@ -51,25 +51,30 @@ from that line at the three corners of `signoff run signoff/yelcap_sar.toml`
 
 | Corner | Largest error of a mean code | Largest single-code error | Offset | Gain error |
 |---|---|---|---|---|
-| tt | 0.57 LSB | 0.95 LSB | -0.006 LSB | 1.12 % |
-| ss_1v62_m40 | 0.25 LSB | 0.63 LSB | -0.004 LSB | 0.78 % |
-| ff_1v98_125 | 0.68 LSB | 1.05 LSB | -0.011 LSB | 2.18 % |
+| tt | 0.36 LSB | 0.73 LSB | -0.011 LSB | 2.23 % |
+| ss_1v62_m40 | 0.21 LSB | 0.59 LSB | +0.115 LSB | 2.09 % |
+| ff_1v98_125 | 0.14 LSB | 0.51 LSB | -0.013 LSB | 2.57 % |
 
-The full scale is a little below ±1.2 V because the top_m parasitic is not part of
-any bit weight. That shows as gain error, which is reported and not bound.
+Each mean code carries up to 0.21 LSB of quantization from its four offsets, so
+the smaller figures here are at the resolution of the bench.
+
+The full scale is a little below ±1.2 V because the top_m parasitic (the extracted
+wiring, the sampling switch and the comparator input) is not part of any bit
+weight. That shows as gain error, which is reported and not bound.
 
 ## Power
 
-At tt and 1 MS/s, from the power bench of the same run, averaged over two whole
-conversions:
+At tt and 1 MS/s, from the power bench (`signoff sim signoff/yelcap_sar.toml
+power --corner tt`, schematic blocks with the extracted DAC), averaged over two
+whole conversions:
 
 | Part | Power |
 |---|---|
-| AVDD (sampling switches, comparator, bias) | 16.1 uW |
-| VREF (DAC switching, from the 1.2 V source) | 6.2 uW |
-| DVDD (kit interface cells) | 2.7 uW |
+| AVDD (sampling switches, comparator, bias) | 16.8 uW |
+| VREF (DAC switching, from the 1.2 V source) | 8.6 uW |
+| DVDD (kit interface cells) | 2.8 uW |
 | SAR logic, OpenSTA estimate | 26.9 uW |
-| Total | 51.9 uW |
+| Total | 55.1 uW |
 
 The logic runs in d_cosim and draws no current in the transient, so its share is
 an OpenSTA estimate on a Yosys netlist of sar_logic (106 sky130_fd_sc_hd cells,

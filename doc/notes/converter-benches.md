@@ -59,3 +59,20 @@ and was dropped.
 The converter decks (convert, supply_noise, overrange, power) now set
 `num_threads=1` and a 2 ns step limit. That cuts the CPU time of a converter
 transient from 29.6 to 10.1 CPU-seconds per simulated microsecond, about a third.
+
+## Interpolated codes compared for equality
+
+The first over-range deck counted a failure although its codes read 1023, 511, 0
+and 511. `meas ... find code at=` interpolates between two time points, and
+1023 weighted by a and by 1 - a does not always add up to exactly 1023 in floating
+point, so `code_0 <> 1023` was true. The deck now compares each code with half a
+code of margin.
+
+## Supply-noise inputs at code centres
+
+Three inputs at code centres let a disturbance of up to 1.5 LSB pass as a one-code
+move. The bench now bisects from a 2 LSB window to 1/8 LSB for a transition near
+each input, quiet, in five rounds of one 3.6 us deck (two decks in the first), and
+converts just above the transition at two inputs and just below it at the third.
+It prints the position of each transition beside the shift, so that the mismatch
+row shows its draws.
