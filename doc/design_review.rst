@@ -192,7 +192,8 @@ power and start-up) held.
      - A row of the project's own runs the same bench with fixed-seed mismatch
        draws, each draw the same for its quiet and noisy conversions. signoff
        takes two draws at the least.
-     - Row ``supply_noise_mismatch``: 1 LSB in every draw at the three corners.
+     - Row ``supply_noise_mismatch``: at most 1 LSB in every draw at the three
+       corners (0 in one draw at ss_1v62_m40).
    * - DR15
      - Nothing converted inputs beyond full scale.
      - minor
