@@ -39,12 +39,12 @@ the analog blocks.
 
 ## Results
 
-All figures below come from one `signoff run signoff/yelcap_sar.toml` on this
-tree, with every block simulated from its schematic (hand-written SPICE with
-estimated wire loads) except the DAC array, which is simulated from its extracted
-layout in every converter bench. The real-number model is not built yet, so no
-figure is from the model. The power row comes from a separate `signoff sim` of the
-power bench on the same tree.
+All figures below come from the `signoff run signoff/yelcap_sar.toml` of the CI
+run recorded under Sign-off, on a clean clone of this tree, with every block
+simulated from its schematic (hand-written SPICE with estimated wire loads) except
+the DAC array, which is simulated from its extracted layout in every bench that
+includes it. signoff labels these rows "on the schematic" because the other blocks
+are. The real-number model is not built yet, so no figure is from the model.
 
 | Row | Limit | Result | Corner of the worst | Bench | View |
 |---|---|---|---|---|---|
@@ -107,11 +107,17 @@ extraction. Only a
 run whose last line is SIGNOFF PASS is signed off. The tree now ends in SIGNOFF OPEN,
 because the rows in `signoff/pending` are still open.
 
-CI (`.ci/run`) installs the system and Python packages, builds the logic library,
-runs `make check` and prints `signoff/pending`. Its first whole run, on a fresh clone
-with an empty HOME on an 8-core machine, took 147 s of wall time and 11.5 minutes of
-CPU time (user and system, all processes), of which `signoff run` took about
-135 s. That run had no planted faults, model or extracted layout yet.
+CI (`.ci/run`) installs the system and Python packages, builds the logic library
+and the DAC array's GDS, runs `make check` and prints `signoff/pending`. Its last
+whole run, `time bash .ci/run` on a fresh clone with an empty HOME and CI=true on an
+8-core machine, took 17.8 minutes of wall time (1069 s by its own count) and
+113.4 minutes of CPU time (112.9 user and 0.5 system, all processes). Of that,
+`signoff run signoff/dac_array.toml` took about 40 s and the spec rows of
+`signoff run signoff/yelcap_sar.toml` 1012 s, most of it in the converter benches
+(convert, supply_noise with its mismatch draws, overrange, dr1_top_l and power).
+That run has two planted faults and the extracted array, but no model, logic bench
+or flow yet, which will add to it. On a 2-core machine the same CPU time gives
+about an hour of wall time.
 
 ## Files
 

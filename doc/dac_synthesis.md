@@ -12,7 +12,7 @@ SNDR well above 56 dB, and ask what unit area each term alone would force.
 |---|---|---|---|
 | Quantization | 0.29 LSB rms | 1/sqrt(12) | none |
 | kT/C, both sides at 125 C | 80 uV rms, 0.034 LSB rms | kT/C of 1.72 pF a side (32 units and 25 fF of top_m load), 56.5 uV a side | 19 um2 (about 4.3 x 4.3 um drawn) for 0.04 LSB rms |
-| Comparator noise | 0.34 mV rms, 0.14 LSB rms | preamp_noise bench, .noise estimate at 125 C, worst at ff_1v98_125 (`signoff sim signoff/yelcap_sar.toml preamp_noise`, schematic) | none, it does not scale with the unit |
+| Comparator noise | 0.36 mV rms, 0.15 LSB rms | preamp_noise bench, .noise estimate at 125 C, worst at ff_1v98_125 (`signoff run signoff/yelcap_sar.toml`, schematic) | none, it does not scale with the unit |
 | Capacitor mismatch | sigma_u 0.091 %, sigma(DNL) 0.117 LSB at code 512, 3 sigma 0.35 LSB | the kit's figure sw_mm_cmim = 4.7e-3 (sigma of the area term is 0.47 % over sqrt(W L) in um), from `models_global.spice`, section "MIM capacitor Ca CBCM data", applied in `sky130_fd_pr__cap_mim_m3_1` of `models_capacitors.spice` with W and L grown by sw_cap_mim_dw (0.15 um) | 26.5 um2 (5 x 5 um drawn) for 3 sigma of 0.36 LSB |
 | Parasitics, systematic, after the bridge sizing | 0.14 LSB of DNL | the parasitic sweeps below, whose bounds the layout obeys | none while the layout keeps within the bounds |
 
@@ -43,8 +43,8 @@ nodes rest at AVSS and at VREF, so their sum is closer to 1 LSB than either side
 
 kT/C of each top_l is sampled too when its reset switch opens, but it reaches
 top_m through the bridge divided by about 32, which is 0.001 LSB. Comparator noise
-is 12 % above the 0.3 mV that the plan gave it. The sum of the random terms,
-sqrt(0.29^2 + 0.034^2 + 0.14^2) = 0.33 LSB rms, gives about 60.4 dB of SNR for a
+is 19 % above the 0.3 mV that the plan gave it. The sum of the random terms,
+sqrt(0.29^2 + 0.034^2 + 0.15^2) = 0.33 LSB rms, gives about 60.3 dB of SNR for a
 tone 0.5 dB below full scale, before distortion.
 
 ## Blocks

@@ -47,7 +47,7 @@ The convert bench converts eight DC levels at the centres of codes 64 + 128 k, e
 at offsets of -3/8, -1/8, +1/8 and +3/8 LSB, and fits a line through the mean codes
 of the first and last levels. The plot shows the error of each level's mean code
 from that line at the three corners of `signoff run signoff/yelcap_sar.toml`
-(bench convert). It is drawn by `python3 scripts/plot_linearity.py` from that run.
+(bench convert) in the CI run that the README records. It is drawn by `python3 scripts/plot_linearity.py` from that run.
 
 | Corner | Largest error of a mean code | Largest single-code error | Offset | Gain error |
 |---|---|---|---|---|
@@ -64,9 +64,8 @@ weight. That shows as gain error, which is reported and not bound.
 
 ## Power
 
-At tt and 1 MS/s, from the power bench (`signoff sim signoff/yelcap_sar.toml
-power --corner tt`, schematic blocks with the extracted DAC), averaged over two
-whole conversions:
+At tt and 1 MS/s, from the power bench of the same run (schematic blocks with
+the extracted DAC), averaged over two whole conversions:
 
 | Part | Power |
 |---|---|
