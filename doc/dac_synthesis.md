@@ -82,13 +82,13 @@ benches/dac_settle.sp runs both sides with their drivers, arrays and one ref_dec
 | vref_recover_msb_trial_ns | The same for the step from 512 to 256 |
 | msb_step_mv | top_m_p step when bit 9 alone moves (512 to 0) |
 
-Results on the schematic (`signoff sim signoff/yelcap_sar.toml dac_settle --corner CORNER`):
+Results with the extracted array and schematic drivers (bench dac_settle of the CI run's `signoff run signoff/yelcap_sar.toml`):
 
 | Corner | settle_ns | vref_recover_ns | vref_recover_msb_trial_ns | msb_step_mv |
 |---|---|---|---|---|
-| tt | 10.22 | 11.41 | 10.42 | 590.31 |
-| ss_1v62_m40 | 12.91 | 13.87 | 13.15 | 590.52 |
-| ff_1v98_125 | 9.12 | 10.39 | 9.42 | 590.04 |
+| tt | 10.62 | 11.81 | 10.89 | 581.74 |
+| ss_1v62_m40 | 13.66 | 14.52 | 14.01 | 583.08 |
+| ff_1v98_125 | 9.46 | 10.75 | 9.84 | 580.10 |
 
 Every step settles within 15 ns and VREF recovers within 20 ns, with the comparator deciding 31 ns after the edge. The reference RC (25 ohm on 76 pF) is 1.9 ns. The worst steps dip VREF by up to 16 mV, and it takes about six time constants from the edge to come back within 0.12 mV.
 
