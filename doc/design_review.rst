@@ -181,9 +181,9 @@ power and start-up) held.
      - The supply-noise inputs sat at code centres, so a disturbance of up to
        1.5 LSB passed as a 1 LSB move.
      - major
-     - The bench bisects to 1/8 LSB for a code transition near each input and
-       converts there, two inputs just above a transition and one just below, so
-       a move of two codes needs only 1.125 LSB.
+     - The bench bisects to 3/32 LSB for the first code transition above each
+       input's code centre and converts there, two inputs just above a transition
+       and one just below, so a move of two codes needs at most 1.125 LSB.
      - Row ``supply_noise`` at every corner: 1 LSB at every corner, the limit. Each shift is one code at an input within 1/8 LSB of its transition.
    * - DR14
      - With perfectly matched halves the supply-noise bench could not show poor

@@ -93,7 +93,9 @@ def max_shift(quiet, noisy_runs):
 def narrow(interval, code_mid):
     """One bisection step on (lo, code_lo, hi, code_hi), given the code at the midpoint.
 
-    The two ends always keep different codes, so a code transition stays inside."""
+    The two ends always keep different codes, so a code transition stays inside.
+    code_hi may be None while the top end has not been measured, and is then taken
+    to differ from code_lo."""
     lo, code_lo, hi, code_hi = interval
     if code_lo == code_hi:
         raise MeasurementError(f"no code transition between {lo:+.4f} and {hi:+.4f} LSB (both code {code_lo})")

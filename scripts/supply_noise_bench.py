@@ -11,7 +11,11 @@ LEVELS = 3
 # Above: the input sits just above a transition, so a fall of 1/8 LSB moves one code
 # and of 1.125 LSB two. Below: the same for a rise.
 SIDES = ("above", "below", "above")
-HALF_WINDOW_LSB = 1.0
+# The search runs upward from the ideal code centre. A code 1.5 LSB wide (DNL of
+# +0.5) already breaks the specification, so the next transition lies within the
+# span, and four halvings close on it to 3/32 LSB. A transition in the top 3/32 of
+# the span is never bracketed, and the bench then fails.
+SPAN_LSB = 1.5
 ROUNDS = 4
 NOISY = {"comparator_edge": {"noise": 1, "phase": 0}, "dac_edge": {"noise": 1, "phase": 1}}
 
@@ -29,14 +33,19 @@ def main():
         return {name: linearity.parse_codes(logs[name], count=LEVELS) for name in runs}
 
     # TRANSITION SEARCH, QUIET
-    # Two LSB wide to start, halved each round down to 1/8 LSB.
-    ends = convert({"search_low": {"noise": 0, **offsets([-HALF_WINDOW_LSB] * LEVELS)},
-                    "search_high": {"noise": 0, **offsets([HALF_WINDOW_LSB] * LEVELS)}})
-    intervals = [(-HALF_WINDOW_LSB, ends["search_low"][k], HALF_WINDOW_LSB, ends["search_high"][k]) for k in range(LEVELS)]
+    # The code at the top of the span is taken as the next one up, and is measured
+    # as soon as a midpoint reads it.
+    start = convert({"search0": {"noise": 0, **offsets([0.0] * LEVELS)}})["search0"]
+    intervals = [(0.0, code, SPAN_LSB, None) for code in start]
     for round_index in range(1, ROUNDS + 1):
         mids = [(lo + hi) / 2 for lo, _, hi, _ in intervals]
         codes = convert({f"search{round_index}": {"noise": 0, **offsets(mids)}})[f"search{round_index}"]
         intervals = [linearity.narrow(interval, code) for interval, code in zip(intervals, codes)]
+    for level, (lo, code_lo, _, code_hi) in enumerate(intervals):
+        if code_hi is None:
+            raise linearity.MeasurementError(
+                f"level {level}: code {code_lo} still reads at {lo:+.4f} LSB, and no code above it was "
+                f"seen within {SPAN_LSB} LSB of the code centre")
 
     chosen, quiet = [], []
     for (lo, code_lo, hi, code_hi), side in zip(intervals, SIDES):

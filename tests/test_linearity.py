@@ -145,3 +145,26 @@ def test_narrow_keeps_the_side_of_the_step_in_both_orders():
 def test_narrow_refuses_an_interval_without_a_transition():
     with pytest.raises(linearity.MeasurementError):
         linearity.narrow((-1.0, 600, 1.0, 600), 600)
+
+
+def search_upward(transition, rounds=4, span=1.5):
+    """Bisection from a measured start at 0 with the top of the span not measured."""
+    def code(x):
+        return 601 if x >= transition else 600
+    interval = (0.0, code(0.0), span, None)
+    for _ in range(rounds):
+        interval = linearity.narrow(interval, code((interval[0] + interval[2]) / 2))
+    return interval
+
+
+@pytest.mark.parametrize("transition", [0.02, 0.45, 1.2, 1.4])
+def test_narrow_from_an_unmeasured_top_closes_within_the_span(transition):
+    lo, code_lo, hi, code_hi = search_upward(transition)
+    assert hi - lo == pytest.approx(1.5 / 16)
+    assert lo < transition <= hi
+    assert (code_lo, code_hi) == (600, 601)
+
+
+@pytest.mark.parametrize("transition", [1.45, 1.6])
+def test_narrow_leaves_the_top_unmeasured_when_no_midpoint_reaches_the_transition(transition):
+    assert search_upward(transition)[3] is None

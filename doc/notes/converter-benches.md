@@ -71,8 +71,11 @@ code of margin.
 ## Supply-noise inputs at code centres
 
 Three inputs at code centres let a disturbance of up to 1.5 LSB pass as a one-code
-move. The bench now bisects from a 2 LSB window to 1/8 LSB for a transition near
-each input, quiet, in five rounds of one 3.6 us deck (two decks in the first), and
-converts just above the transition at two inputs and just below it at the third.
+move. The bench now bisects, quiet, for the first transition above each ideal
+code centre, over a span of 1.5 LSB down to 3/32 LSB, in five rounds of one 3.6 us
+deck, and converts just above the transition at two inputs and just below it at
+the third. A first version started from a 2 LSB window with a deck at each end; it
+took one deck more for the same result, which cost about 5 CPU-minutes over the
+nine supply-noise runs of CI.
 It prints the position of each transition beside the shift, so that the mismatch
 row shows its draws.
