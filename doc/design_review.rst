@@ -184,7 +184,9 @@ power and start-up) held.
      - The bench bisects to 3/32 LSB for the first code transition above each
        input's code centre and converts there, two inputs just above a transition
        and one just below, so a move of two codes needs at most 1.125 LSB.
-     - Row ``supply_noise`` at every corner: 1 LSB at every corner, the limit. Each shift is one code at an input within 1/8 LSB of its transition.
+     - Row ``supply_noise`` at every corner: 1 LSB at tt and ff_1v98_125, the
+       limit, and 0 at ss_1v62_m40. Each shift is one code at an input within
+       1/8 LSB of its transition.
    * - DR14
      - With perfectly matched halves the supply-noise bench could not show poor
        supply rejection of an offset.
@@ -193,7 +195,7 @@ power and start-up) held.
        draws, each draw the same for its quiet and noisy conversions. signoff
        takes two draws at the least.
      - Row ``supply_noise_mismatch``: at most 1 LSB in every draw at the three
-       corners (0 in one draw at ss_1v62_m40).
+       corners (0 in one draw at tt).
    * - DR15
      - Nothing converted inputs beyond full scale.
      - minor
@@ -210,7 +212,7 @@ power and start-up) held.
        codes of a 0.25 ns limit at about a third of the former CPU time. The
        stress deck of DR1 keeps a 0.25 ns limit.
      - The converter benches' note records the timings. The last whole CI run
-       on a clean clone took 17.8 minutes of wall time and 113.4 CPU-minutes on
+       on a clean clone took 16.6 minutes of wall time and 104.3 CPU-minutes on
        8 cores.
    * - DR17
      - The project had no error budget fixing the unit capacitor.

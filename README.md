@@ -52,7 +52,7 @@ are. The real-number model is not built yet, so no figure is from the model.
 | Linearity after a two-point fit, every corner | ±2 LSB | 0.36 LSB | tt | convert | schematic, extracted DAC |
 | Offset, untrimmed (reported) | none | -0.013 to +0.115 LSB | | convert | schematic, extracted DAC |
 | Gain error, untrimmed (reported) | none | 2.09 to 2.57 % | | convert | schematic, extracted DAC |
-| Code shift with supply noise | 1 LSB | 1 LSB | every corner | supply_noise | schematic, extracted DAC |
+| Code shift with supply noise | 1 LSB | 1 LSB | tt and ff_1v98_125 (0 at ss_1v62_m40) | supply_noise | schematic, extracted DAC |
 | Comparator decision for 1 mV | 8 ns | 1.29 ns | ss_1v62_m40 | comparator | schematic |
 | Preamplifier input noise, .noise estimate at 125 C | 0.7 mV rms | 0.36 mV rms | ff_1v98_125 | preamp_noise | schematic |
 | Bias start-up after a 10 us ramp | 10 us | 8.6 us | ss_1v62_m40 | bias_startup | schematic |
@@ -63,8 +63,7 @@ are. The real-number model is not built yet, so no figure is from the model.
 The linearity figure is the largest error of the mean code of each of eight DC
 levels, each converted at four offsets a quarter LSB apart, which leaves up to
 0.21 LSB of quantization in each mean. The supply-noise inputs sit within 1/8 LSB
-of a code transition, so the one-code shifts it reads are at the limit by
-construction. The largest single-code error, the codes themselves and the fitted
+of a code transition, so a one-code shift, at the limit, is the expected reading. The largest single-code error, the codes themselves and the fitted
 errors are printed by the convert bench and plotted in `doc/datasheet.md`.
 
 Rows of the project's own are in `signoff/yelcap_sar.toml`: the DR1 excursion
@@ -110,14 +109,14 @@ because the rows in `signoff/pending` are still open.
 CI (`.ci/run`) installs the system and Python packages, builds the logic library
 and the DAC array's GDS, runs `make check` and prints `signoff/pending`. Its last
 whole run, `time bash .ci/run` on a fresh clone with an empty HOME and CI=true on an
-8-core machine, took 17.8 minutes of wall time (1069 s by its own count) and
-113.4 minutes of CPU time (112.9 user and 0.5 system, all processes). Of that,
+8-core machine, took 16.6 minutes of wall time (995 s by its own count) and
+104.3 minutes of CPU time (103.8 user and 0.5 system, all processes). Of that,
 `signoff run signoff/dac_array.toml` took about 40 s and the spec rows of
-`signoff run signoff/yelcap_sar.toml` 1012 s, most of it in the converter benches
-(convert, supply_noise with its mismatch draws, overrange, dr1_top_l and power).
-That run has two planted faults and the extracted array, but no model, logic bench
-or flow yet, which will add to it. On a 2-core machine the same CPU time gives
-about an hour of wall time.
+`signoff run signoff/yelcap_sar.toml` most of the rest, mostly in the converter
+benches (convert, supply_noise with its mismatch draws, overrange, dr1_top_l and
+power). That run has two planted faults and the extracted array, but no model,
+logic bench or flow yet, which will add to it. On a 2-core machine the same CPU
+time gives nearly an hour of wall time.
 
 ## Files
 
