@@ -2,10 +2,11 @@ NGSPICE_SHARE ?= $(abspath $(dir $(shell command -v ngspice))/../share/ngspice)
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 COSIM := build/cosim
+include model/model.mk
 
 .PHONY: all cosim layout test signoff check convert crossings dac-rules plots clean
 
-all: cosim layout
+all: cosim layout model
 
 # LOGIC FOR D_COSIM
 # vlnggen names its library after a .v argument and reads bit i of a port with

@@ -56,6 +56,7 @@ XCn_fast outn_fast avss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 .save i(Vsense) i(Vavdd) v(xbias.start) v(xbias.nbias) i(Vsense_ic) i(Vsense_fast) v(pbias_ic) v(xbias_ic.nbias)
 
 .control
+set num_threads=1
 tran 10n 30u
 
 * 10 US RAMP

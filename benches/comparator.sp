@@ -42,6 +42,7 @@ Xbufn outn avss avss dvdd dvdd comp_n sky130_fd_sc_hd__buf_2
 .save v(comp_clk) v(outp) v(outn) i(Vavdd)
 
 .control
+set num_threads=1
 tran 20p 280n
 
 * The TD windows open just before each 1 mV evaluation. A wrong decision leaves the

@@ -89,6 +89,7 @@ Xarray_n top_m_n top_l_n bot_n9 bot_n8 bot_n7 bot_n6 bot_n5 bot_n4 bot_n3 bot_n2
 .save v(top_m_p) v(top_m_n) v(vref) v(ctl_p9) v(dvdd)
 
 .control
+set num_threads=1
 tran 20p 500n
 
 * 0.1 LSB of one side, VREF/10240

@@ -102,10 +102,30 @@ Xarray top_m top_l bot9 bot8 bot7 bot6 bot5 bot4 bot3 bot2 bot1 bot0 0 dac_array
 Xdriver_p ctl_p9 ctl_p8 ctl_p7 ctl_p6 ctl_p5 ctl_p4 ctl_p3 ctl_p2 ctl_p1 ctl_p0 bot_p9 bot_p8 bot_p7 bot_p6 bot_p5 bot_p4 bot_p3 bot_p2 bot_p1 bot_p0 vref 0 dac_driver
 Xarray_p top_m_p top_l_p bot_p9 bot_p8 bot_p7 bot_p6 bot_p5 bot_p4 bot_p3 bot_p2 bot_p1 bot_p0 0 dac_array
 
-.save v(top_m) v(top_m_p)
+* TOP_M CAPACITANCE
+* An AC current into each top_m at the operating point, where the hold switches
+* conduct, and a copy of the stand-in loads alone. The real converter loads
+* differ from the stand-ins, so the model rescales the weights by these.
+Iac_n 0 top_m DC 0 AC 1
+Iac_p 0 top_m_p DC 0 AC 1
+Vprobe probe 0 DC 0.6 AC 1
+Vcm_probe cm_probe 0 0.6
+XMhold_probe cm_probe 0 probe 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ the hold switch as it is in hold
+XCcomp_probe probe 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ as XCcomp
+
+.save v(top_m) v(top_m_p) i(Vprobe)
 
 .control
-tran 50p 1385n
+set num_threads=1
+
+ac lin 1 1meg 1meg
+let ctop_n_ff = imag(1/v(top_m))/(2*pi*1e6)*1e15
+let ctop_p_ff = imag(1/v(top_m_p))/(2*pi*1e6)*1e15
+let standin_ff = -imag(i(Vprobe))/(2*pi*1e6)*1e15
+print ctop_n_ff ctop_p_ff standin_ff
+
+* A 0.2 ns step limit gives the same weights to 0.1 uV as 50 ps, at half the cost.
+tran 0.2n 1385n 0 0.2n
 
 set numdgt=10
 

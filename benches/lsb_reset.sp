@@ -48,6 +48,7 @@ Vtop_cap_n top_cap_n 0 DC 0.6 AC 1
 .save i(vtop_cap_p) i(vtop_cap_n)
 
 .control
+set num_threads=1
 * ADDED CAPACITANCE AND LEAKAGE AT MID-SWING
 op
 let leak_p_na = -i(vtop_cap_p) * 1e9

@@ -36,6 +36,7 @@ Xbufn outn avss avss dvdd dvdd comp_n sky130_fd_sc_hd__buf_2
 .save v(inp) v(inn) v(xcmp.amp_p) v(xcmp.amp_n)
 
 .control
+set num_threads=1
 ac dec 20 1k 10G
 * Gain is taken from the preamplifier input pins, so the 500 ohm and 1.7 pF source pole does not count.
 let gain_vector = abs((v(xcmp.amp_p) - v(xcmp.amp_n)) / (v(inp) - v(inn)))

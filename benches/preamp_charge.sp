@@ -41,9 +41,24 @@ Vdacn dacn 0 PWL(0 0.6 458n 0.6 460n {0.6+step_gain*vdiff/2})
 Rdacp dacp bottom_p 100
 Rdacn dacn bottom_n 100
 
-* CHARGE SENSE
-Vsensep top_p cmp_p 0
-Vsensen top_n cmp_n 0
+* REFERENCE LEGS
+* The same switches, stand-ins and DAC steps without the comparator, from a
+* buffer of their own so that track keeps its edges. The charge that the
+* comparator takes is read as the difference of the two top nodes at the last
+* decision, which is what the converter sees. An integral of the input current
+* moved by 0.9 fC with the step limit because of the kickback spikes.
+Xtrack_buffer_ref track_in avss avss dvdd dvdd track_ref sky130_fd_sc_hd__buf_4
+Cw_track_ref track_ref avss 10f $ as track_a, without the comparator's share
+Rinp_ref sourcep vinp_ref 500
+Rinn_ref sourcen vinn_ref 500
+Xsample_pr vinp_ref top_pr track_ref avdd avss bootstrap_switch
+Xsample_nr vinn_ref top_nr track_ref avdd avss bootstrap_switch
+XCtoppr top_pr bottom_pr sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+XCtopnr top_nr bottom_nr sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+Cw_top_pr top_pr avss 3f $ as top_p
+Cw_top_nr top_nr avss 3f $ as top_n
+Rdacpr dacp bottom_pr 100
+Rdacnr dacn bottom_nr 100
 
 * CLOCK
 * comp_clk high while clk is low, ten decisions from 31 ns after sampling.
@@ -53,24 +68,25 @@ Xclkbuf clkin avss avss dvdd dvdd comp_clk sky130_fd_sc_hd__clkbuf_4
 Cw_comp_clk comp_clk avss 6f $ 60 um of met2
 
 * DUT AND LOADS
-Xcmp cmp_p cmp_n comp_clk track_a outp outn avdd avss comparator
+Xcmp top_p top_n comp_clk track_a outp outn avdd avss comparator
 Cw_outp outp avss 2f $ 20 um of met1 to the logic buffer
 Cw_outn outn avss 2f $ 20 um of met1 to the logic buffer
 Xbufp outp avss avss dvdd dvdd comp_p sky130_fd_sc_hd__buf_2
 Xbufn outn avss avss dvdd dvdd comp_n sky130_fd_sc_hd__buf_2
 
 .csparam half_dvdd={dvdd/2}
-.save v(track_a) v(comp_clk) v(top_p) v(top_n) v(xsample_p.gate) v(xsample_n.gate) i(Vsensep) i(Vsensen)
+.save v(track_a) v(comp_clk) v(top_p) v(top_n) v(top_pr) v(top_nr) v(xsample_p.gate) v(xsample_n.gate)
 .save v(xcmp.xpreamp.tail) v(xcmp.xpreamp.well) v(xcmp.xpreamp.clamp) v(xcmp.amp_p) v(xcmp.amp_n)
 
 .control
 set num_threads=1
 
 * INPUT SWEEP
-* The ends are the fit points. The charge of each leg is counted from the
-* moment its pass device is off (gate within 0.15 V of top_m, deep in
-* subthreshold) to the rising clock edge of the tenth decision. A leg at 0 V
-* never brings its gate below top_m, so the crossing is not taken at zero.
+* The ends are the fit points. The pass device counts as off once its gate is
+* within 0.15 V of top_m, deep in subthreshold. A leg at 0 V never brings its
+* gate below top_m, so the crossing is not taken at zero. Each charge is the
+* reference leg's top node less the comparator's, at the rising clock edge of
+* the tenth decision, times the 1.7 pF of the stand-in.
 set inputs = ( -1.2 -0.9 -0.6 -0.3 -0.1 0 0.1 0.3 0.6 0.9 1.2 )
 set charges = ( )
 set input_list = ( )
@@ -78,7 +94,7 @@ set index = 0
 foreach input $inputs
   alterparam vdiff = $input
   reset
-  tran 20p 995n
+  tran 0.1n 995n 0 0.2n
   let index = $index + 1
   set index = "$&index"
 
@@ -87,10 +103,11 @@ foreach input $inputs
   meas tran t_off_p when vgs_p=0 fall=1 td=390n
   meas tran t_off_n when vgs_n=0 fall=1 td=390n
   meas tran t_last when v(comp_clk)=$&half_dvdd rise=10
-  meas tran q_p integ i(Vsensep) from=$&t_off_p to=$&t_last
-  meas tran q_n integ i(Vsensen) from=$&t_off_n to=$&t_last
-  meas tran top_p_last find v(top_p) at=$&t_last
-  meas tran top_n_last find v(top_n) at=$&t_last
+  let t_read = t_last - 1n
+  meas tran top_p_last find v(top_p) at=$&t_read
+  meas tran top_n_last find v(top_n) at=$&t_read
+  meas tran top_pr_last find v(top_pr) at=$&t_read
+  meas tran top_nr_last find v(top_nr) at=$&t_read
 
   * A leg that failed to sample or a top node far from 0.6 V would make the
   * charge meaningless, so the run is voided.
@@ -103,8 +120,8 @@ foreach input $inputs
     quit 1
   end
 
-  let charge_p_fc = q_p*1e15
-  let charge_n_fc = q_n*1e15
+  let charge_p_fc = (top_pr_last - top_p_last)*1.7e-12*1e15
+  let charge_n_fc = (top_nr_last - top_n_last)*1.7e-12*1e15
   let charge_diff_fc = charge_p_fc - charge_n_fc
   echo "input_v_$index = $input"
   echo "charge_p_fc_$index = $&charge_p_fc"

@@ -36,6 +36,7 @@ Xbufn outn avss avss dvdd dvdd comp_n sky130_fd_sc_hd__buf_2
 
 
 .control
+set num_threads=1
 * The differential output noise is integrated from 1 kHz to 10 GHz, which covers
 * everything the latch can see, and divided by the low-frequency gain. Dividing the
 * integrated output rather than integrating the per-hertz input noise keeps the noise

@@ -1,4 +1,4 @@
-"""Total power: the converter's supplies and reference from the power run, plus the logic's OpenSTA estimate."""
+"""Total power: the converter's supplies and reference from the power run, plus the routed logic's OpenSTA power."""
 
 import math
 import os
@@ -34,7 +34,8 @@ def main():
     if min(parts.values()) < 0:
         raise ReadError(f"a supply delivers negative power: {parts}")
     logic = logic_power.estimate(folder / "logic_power")
-    print("logic power is an OpenSTA estimate on the Yosys netlist (sky130_fd_sc_hd, tt 25 C 1.8 V, 16 MHz, one conversion's activity)")
+    print(f"logic power is OpenSTA's on the routed netlist of the flow with its SPEF (sky130_fd_sc_hd, tt 25 C 1.8 V, "
+          f"16 MHz, activity of {logic_power.CONVERSIONS} full conversions at 1 MS/s from a gate-level run)")
     print(f"logic_uw = {logic * 1e6:.3f}")
     print(f"total_uw = {sum(parts.values()) + logic * 1e6:.3f}")
 

@@ -38,8 +38,9 @@ def inline(path, given=frozenset(), seen=()):
     return "\n".join(lines)
 
 
-def compose(deck, parameters=None):
-    """A runnable deck: title, signoff's header and cells, then the bench with its parameters."""
+def compose(deck, parameters=None, settings=None):
+    """A runnable deck: title, signoff's header and cells, then the bench with its parameters
+    and with the control block's `set NAME = ...` lines that settings replaces."""
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         raise SimulationError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set; run this through signoff")
@@ -50,6 +51,10 @@ def compose(deck, parameters=None):
         body, count = re.subn(rf"(?im)^(\.param\b.*?\s){name}=\S+", rf"\g<1>{name}={value}", body, count=1)
         if not count:
             raise SimulationError(f"{deck} defines no .param {name}")
+    for name, value in (settings or {}).items():
+        body, count = re.subn(rf"(?m)^(\s*set\s+{name}\s*=\s*).*$", lambda match: match[1] + value, body, count=1)
+        if not count:
+            raise SimulationError(f"{deck} sets no {name} in its control block")
     return "\n".join([title, f'.include "{header}"', f'.include "{netlist}"', body, ".end", ""])
 
 

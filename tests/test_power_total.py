@@ -1,7 +1,9 @@
+from pathlib import Path
+
 import pytest
 
 from power_total import ReadError, read_figure
-from logic_power import FlowError, total_power_watts
+from logic_power import FlowError, check_annotation, check_conversions, total_power_watts
 
 LOG = """Doing analysis at TEMP = 27
 avdd_uw             =  4.210000e+01
@@ -37,3 +39,42 @@ def test_total_power_reads_the_total_column():
 def test_total_power_refuses_garbled_reports(text):
     with pytest.raises(FlowError):
         total_power_watts(text)
+
+
+# ROUTED NETLIST'S RUN
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def test_power_run_with_every_annotation():
+    text = (CASES / "power_sta.log").read_text()
+    check_annotation(text)
+    assert total_power_watts(text) == pytest.approx(66.8e-6)
+
+
+@pytest.mark.parametrize("old, new", [("unannotated loaded drivers 0", "unannotated loaded drivers 3"),
+                                      ("unannotated loaded drivers 0\n", ""),
+                                      ("unannotated     0", "unannotated     12"),
+                                      ("activity track 2.00000e+06", "activity track 4.00000e+06"),
+                                      ("activity track 2.00000e+06", "activity track -2.00000e+06"),
+                                      ("activity valid 2.00000e+06 0.062", "activity valid 2.00000e+06 0.375"),
+                                      ("0.062 vcd", "0.062 clock"),
+                                      ("activity valid 2.00000e+06 0.062 vcd\n", ""),
+                                      ("activity track 2.00000e+06", "activity track two")])
+def test_power_run_with_a_wrong_or_missing_annotation_fails(old, new):
+    text = (CASES / "power_sta.log").read_text()
+    assert old in text
+    with pytest.raises(FlowError):
+        check_annotation(text.replace(old, new))
+
+
+def test_gate_level_run_that_converts_right():
+    check_conversions((CASES / "power_vvp.log").read_text())
+
+
+@pytest.mark.parametrize("old, new", [("mismatches 0", "mismatches 1"), ("conversions 8", "conversions 7"),
+                                      ("conversions 8 mismatches 0\n", "")])
+def test_gate_level_run_that_converts_wrong_fails(old, new):
+    text = (CASES / "power_vvp.log").read_text()
+    with pytest.raises(FlowError):
+        check_conversions(text.replace(old, new))

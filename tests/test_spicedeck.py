@@ -52,3 +52,13 @@ def test_compose_needs_signoff(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
     with pytest.raises(SimulationError):
         compose(write(tmp_path, "deck.sp", "title\n"))
+
+
+def test_compose_replaces_a_control_setting(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(write(tmp_path, "cells.spice", "")))
+    deck = write(tmp_path, "deck.sp", "title\n.control\nset inputs = ( -1.2 0 1.2 )\nset other = ( 1 )\n.endc\n")
+    text = compose(deck, settings={"inputs": "( -1.2 1.2 )"})
+    assert "set inputs = ( -1.2 1.2 )" in text and "set other = ( 1 )" in text
+    with pytest.raises(SimulationError):
+        compose(deck, settings={"missing": "( 1 )"})
