@@ -60,6 +60,7 @@ dac-rules:
 # from the last whole signoff run
 plots:
 	python3 scripts/plot_linearity.py
+	python3 scripts/plot_model.py
 
 clean:
 	rm -rf build

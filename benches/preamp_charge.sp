@@ -94,7 +94,7 @@ set index = 0
 foreach input $inputs
   alterparam vdiff = $input
   reset
-  tran 0.1n 995n 0 0.2n
+  tran 0.1n 995n 0 0.1n
   let index = $index + 1
   set index = "$&index"
 

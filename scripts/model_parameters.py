@@ -14,7 +14,9 @@ ROOT = spicedeck.ROOT
 BENCHES = ROOT / "benches"
 MODEL = ROOT / "build" / "model" / "yelcap_sar_model"
 LEG_COMMON_MODE_V = 0.6
-CHARGE_INPUTS_V = (-1.2, 0.0, 1.2)
+# The charge is nearly linear in each leg's input, and its even part cancels between
+# the legs, so the ends of the range serve.
+CHARGE_INPUTS_V = (-1.2, 1.2)
 RON_POINTS = (("0v1", 0.1), ("0v3", 0.3), ("0v5", 0.5), ("0v7", 0.7), ("0v9", 0.9), ("1v1", 1.1), ("1v2", 1.2))
 HOLD_POINTS = (("0", 0.0), ("06", 0.6), ("12", 1.2))
 # The charge bench refers its top-node difference to the 1.7 pF of its stand-in.

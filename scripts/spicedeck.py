@@ -58,9 +58,12 @@ def compose(deck, parameters=None, settings=None):
     return "\n".join([title, f'.include "{header}"', f'.include "{netlist}"', body, ".end", ""])
 
 
-def run(decks, folder, minutes=20, jobs=None):
-    """Run the named decks side by side, jobs at a time (all by default), one ngspice thread
-    each. Returns {name: log text}."""
+def run(decks, folder, minutes=20, jobs=1):
+    """Run the named decks, jobs at a time, one ngspice thread each. Returns {name: log text}.
+
+    signoff already runs as many benches side by side as there are cores, and a run
+    that starts more processes than that costs CPU time in cache misses, so a
+    command bench runs its decks one after the other unless told otherwise."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
 
@@ -79,5 +82,5 @@ def run(decks, folder, minutes=20, jobs=None):
             raise SimulationError(f"{name}: ngspice failed ({done.returncode}): {problems[:3]}; see {folder / (name + '.log')}")
         return name, log
 
-    with ThreadPoolExecutor(max_workers=jobs or len(decks)) as pool:
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
         return dict(pool.map(one, decks.items()))

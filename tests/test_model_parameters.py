@@ -64,10 +64,10 @@ def test_parameters_keep_signs_units_and_the_n_table_order():
     assert values["noise_v"] == pytest.approx(0.3e-3)
     assert values["leak_0_a"] == pytest.approx(-0.5e-9)
     assert values["pedestal_2_v"] == pytest.approx(1e-3)
-    assert [values[f"charge_vin_{index}_v"] for index in range(3)] == pytest.approx([0.0, 0.6, 1.2])
-    # the N leg is at 0 V when the differential input is +1.2 V, the third input
-    assert values["charge_p_0_c"] == pytest.approx(1e-15) and values["charge_n_0_c"] == pytest.approx(-22e-15)
-    assert values["charge_n_2_c"] == pytest.approx(-2e-15)
+    assert [values[f"charge_vin_{index}_v"] for index in range(2)] == pytest.approx([0.0, 1.2])
+    # the N leg is at 0 V when the differential input is +1.2 V, the second input
+    assert values["charge_p_0_c"] == pytest.approx(1e-15) and values["charge_n_0_c"] == pytest.approx(-12e-15)
+    assert values["charge_n_1_c"] == pytest.approx(-2e-15) and values["charge_p_1_c"] == pytest.approx(11e-15)
     assert values["ron_6_ohm"] == pytest.approx(160.0)
 
 

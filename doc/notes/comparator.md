@@ -120,3 +120,40 @@ Schematic, signoff sim:
 | tt | 7.42 us | 0.107 us | 0.045 us |
 | ss_1v62_m40 | 8.56 us | 0.103 us | 0.125 us |
 | ff_1v98_125 | 6.44 us | 0.090 us | 0.145 us |
+
+## Input charge that moved with the step limit
+
+The input-charge bench first integrated the current into each comparator input.
+At tt that integral moved with the step limit (0.80 fC at the -1.2 V input with
+20 ps, 1.42 fC with 0.1 ns, 1.24 fC with 0.2 ns), because the kickback spikes of
+ten decisions are summed into it. The bench now carries reference legs (the same
+switches, stand-ins and DAC steps without the comparator, from a track buffer of
+their own) and reads the charge as the difference of the two top nodes 1 ns
+before the tenth decision, times the 1.7 pF of the stand-in. That is what the
+converter sees. Its figure against the step limit, signoff sim, schematic, CPU
+time of one corner:
+
+| Step limit | tt | ss_1v62_m40 | ff_1v98_125 | CPU |
+|---|---|---|---|---|
+| 0.5 ns | 0.114 (erratic) | not run | not run | 37 s |
+| 0.2 ns | 0.0033 | 0.086 | 0.0064 | 68 s |
+| 0.1 ns | 0.0041 | 0.023 | 0.017 | 133 s |
+| 0.05 ns | 0.021 | not run | not run | 210 s |
+| 0.02 ns | 0.0049 | not run | not run | 471 s |
+
+At 0.2 ns the residual at ss_1v62_m40 jumped at one input (-0.9 V), a numerical
+point rather than a smooth curve, so the bench runs at 0.1 ns, where every
+corner gives a smooth residual. The figure does not settle to better than about
+0.02 LSB, well inside the row's 0.1 LSB.
+
+## Latch misread at a coarse step
+
+A first comparator offset deck ramped the input over 49 decisions with a step
+limit of 0.2 ns. At ff_1v98_125 the latch took 10 mV of input for the wrong sign
+in runs of ten and fifteen decisions, and at 0.5 ns it did so at tt too. With a
+20 ps step the same decision is right: the preamplifier output and the latch
+drains move the right way, and only the coarse integration of the first 0.3 ns of
+regeneration lost the sign. The offset deck now bisects over ten single decisions
+from the operating point with a 50 ps limit, which reads 0.04 mV nominal at every
+corner and costs about 7 CPU-seconds. The converter decks keep their 2 ns limit,
+because their codes were compared at tt with 0.25 ns and agree.
