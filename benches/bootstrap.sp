@@ -58,7 +58,10 @@ XCload_mid load_mid 0 sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 * TOP_M CAPACITANCE COPY
 * top_m is driven by a 0.6 V source for an AC reading of what the switch
 * adds to the DAC top plate in hold.
-Rtrack_cap track_source track_in_cap 50
+* Its track is held low, so the copy stays in hold and costs the transient
+* little.
+Vtrack_cap track_hold 0 0
+Rtrack_cap track_hold track_in_cap 50
 Xbuffer_cap track_in_cap 0 0 dvdd dvdd track_cap sky130_fd_sc_hd__buf_2
 Vin_cap source_cap 0 0.6
 Rin_cap source_cap vin_cap 500
@@ -81,8 +84,8 @@ ac lin 1 1meg 1meg
 let ctop_hold_ff = -imag(i(vtop_cap)) / (2 * pi * 1e6) * 1e15
 print ctop_hold_ff
 
-* The second hold ends at 2.07 us.
-tran 0.1n 2.1u
+* The Ron ramp ends at 1.21 us.
+tran 0.1n 1.22u
 
 * RON
 meas tran ron_end when v(vin_ron)=1.2 rise=1 from=1.15u
@@ -101,13 +104,14 @@ meas tran ron_1v2_ohm find ron when v(vin_ron)=1.2 rise=1 from=1.15u
 
 * HOLD DROOP
 * The window opens at the first decision (31 ns after track falls) and closes
-* at the last (594 ns). The droop is read on the second conversion, after a
-* full hold and track cycle.
+* at the last (594 ns). The droop is read on the first conversion, after 375 ns
+* of tracking from the operating point in hold; the second read the same droop
+* and Ron, and pedestals within 0.16 mV.
 meas tran dvdd_level find v(dvdd) at=1n
 let half = dvdd_level / 2
-meas tran sample_low when v(track_low)=half fall=2
-meas tran sample_high when v(track_high)=half fall=2
-meas tran sample_mid when v(track_mid)=half fall=2
+meas tran sample_low when v(track_low)=half fall=1
+meas tran sample_high when v(track_high)=half fall=1
+meas tran sample_mid when v(track_mid)=half fall=1
 let first_low = sample_low + 31n
 let last_low = sample_low + 594n
 let first_high = sample_high + 31n

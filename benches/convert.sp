@@ -25,9 +25,10 @@ save v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(d
 * One ngspice thread a run. The explicit 2 ns step limit gives the same codes as
 * 0.25 ns at less than half the cost of the default, whose codes differ.
 set num_threads=1
-tran 0.5n 8.6u 0 2n
+tran 0.5n 8.3u 0 2n
 * CODES
-* data holds each result from its valid pulse until the next, 1 us later
+* data holds each result from its valid pulse until the next, 1 us later. The
+* last is read 50 ns after its valid pulse, where the run ends.
 let code = 512*(v(data9) gt 0.8)+256*(v(data8) gt 0.8)+128*(v(data7) gt 0.8)+64*(v(data6) gt 0.8)+32*(v(data5) gt 0.8)+16*(v(data4) gt 0.8)+8*(v(data3) gt 0.8)+4*(v(data2) gt 0.8)+2*(v(data1) gt 0.8)+(v(data0) gt 0.8)
 meas tran code_0 find code at=1.5u
 meas tran code_1 find code at=2.5u
@@ -36,6 +37,6 @@ meas tran code_3 find code at=4.5u
 meas tran code_4 find code at=5.5u
 meas tran code_5 find code at=6.5u
 meas tran code_6 find code at=7.5u
-meas tran code_7 find code at=8.5u
+meas tran code_7 find code at=8.25u
 .endc
 .end

@@ -90,7 +90,8 @@ Xarray_n top_m_n top_l_n bot_n9 bot_n8 bot_n7 bot_n6 bot_n5 bot_n4 bot_n3 bot_n2
 
 .control
 set num_threads=1
-tran 20p 500n
+* A 0.1 ns step limit reads every settling time within 2 ps of a 20 ps limit.
+tran 20p 500n 0 0.1n
 
 * 0.1 LSB of one side, VREF/10240
 let band = 1.2/10240

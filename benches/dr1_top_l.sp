@@ -21,10 +21,11 @@ Vinn vinn_source 0 pwl(0 {0.6-vd0/2} 1240n {0.6-vd0/2} 1250n {0.6-vd1/2} 2240n {
 * CODES
 .control
 save v(xadc.top_l_p) v(xadc.top_l_n) v(xadc.top_m_p) v(xadc.top_m_n) v(vinp) v(vinn) v(vref) v(xadc.xsample_p.gate) v(xadc.xsample_n.gate) v(xadc.lsb_rstb_a) v(xadc.xreset_n.gate) v(avss) v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)
-* One ngspice thread a run. The step limit is 0.25 ns, finer than in the other
-* converter decks, because the switch stress is read from edge peaks.
+* One ngspice thread a run. The step limit is 1 ns, finer than in the other
+* converter decks, because the switch stress is read from edge peaks. At
+* ff_1v98_125 it reads the largest Vgd 1.6 mV above a 0.25 ns limit.
 set num_threads=1
-tran 0.5n 3.3u 0 0.25n
+tran 0.5n 3.3u 0 1n
 
 * SWITCH STRESS
 * Either channel terminal may be the drain, so both are taken.

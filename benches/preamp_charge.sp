@@ -85,8 +85,8 @@ set num_threads=1
 * The ends are the fit points. The pass device counts as off once its gate is
 * within 0.15 V of top_m, deep in subthreshold. A leg at 0 V never brings its
 * gate below top_m, so the crossing is not taken at zero. Each charge is the
-* reference leg's top node less the comparator's, at the rising clock edge of
-* the tenth decision, times the 1.7 pF of the stand-in.
+* reference leg's top node less the comparator's, 1 ns before the rising clock
+* edge of the tenth decision, times the 1.7 pF of the stand-in.
 set inputs = ( -1.2 -0.9 -0.6 -0.3 -0.1 0 0.1 0.3 0.6 0.9 1.2 )
 set charges = ( )
 set input_list = ( )
@@ -140,15 +140,18 @@ if length(charge_fc) <> length(input_v)
   echo "error: $&charge_fc charges for $&input_v inputs"
   quit 1
 end
-let last = length(input_v) - 1
-let slope = (charge_fc[last] - charge_fc[0])/(input_v[last] - input_v[0])
-let residual_fc = charge_fc - charge_fc[0] - slope*(input_v - input_v[0])
-let lsb_fc = 1.7e-12*2.4/1024*1e15
-let charge_error_lsb = vecmax(abs(residual_fc))/lsb_fc
-let charge_gain_fc = slope
-let residual_lsb = residual_fc/lsb_fc
-echo "residual (LSB): $&residual_lsb"
-echo "charge_slope_fc_per_v = $&charge_gain_fc"
-echo "charge_error_lsb = $&charge_error_lsb"
+* A run of one input, as the model takes it, prints its charges only.
+if length(input_v) > 1
+  let last = length(input_v) - 1
+  let slope = (charge_fc[last] - charge_fc[0])/(input_v[last] - input_v[0])
+  let residual_fc = charge_fc - charge_fc[0] - slope*(input_v - input_v[0])
+  let lsb_fc = 1.7e-12*2.4/1024*1e15
+  let charge_error_lsb = vecmax(abs(residual_fc))/lsb_fc
+  let charge_gain_fc = slope
+  let residual_lsb = residual_fc/lsb_fc
+  echo "residual (LSB): $&residual_lsb"
+  echo "charge_slope_fc_per_v = $&charge_gain_fc"
+  echo "charge_error_lsb = $&charge_error_lsb"
+end
 .endc
 .end

@@ -4,8 +4,7 @@ Design review
 The plan was reviewed before any design work by reviewers who had no part in it
 and got only the specification and the plan. Each finding below names the case
 that broke the plan, the fix taken into the plan, and the test or run that covers
-it now. Where the covering part is not built yet, the row says so, and the part
-stands in ``signoff/pending``.
+it now.
 
 .. list-table::
    :header-rows: 1
@@ -50,9 +49,13 @@ stands in ``signoff/pending``.
      - The SNDR tone sits 0.5 dB below the full scale that the model measures at
        that corner, and the SNDR script refuses a record that reaches code 0 or
        1023.
-     - Not built yet. It comes with the real-number model and its SNDR script,
-       which carry the tests named in the review (gain 0.941 gives 32.7 dB at
-       ±1.2 V and is refused, and 61.5 dB at -0.5 dBFS of its own range).
+     - ``scripts/sndr.py`` and its tests: a converter of gain 0.941 gives
+       32.5 dB at ±1.2 V (the review's 32.7 dB is a continuous clip at 0.941;
+       the quantised converter clips at the centres of codes 0 and 1023, 511.5
+       LSB from mid-scale, which gives 32.5 dB) and the record is refused, and
+       61.5 dB at -0.5 dBFS of its own range. The model_sndr bench measures the
+       model's full scale on a ramp at each corner and sets its tone 0.5 dB
+       below it (row ``model_sndr`` at every corner).
    * - DR4
      - The bridge's met3 plate belongs to top_m. One neighbouring bottom-net edge
        or one met2 crossing under it couples 0.24 to 0.75 fF into top_m at full
@@ -100,15 +103,20 @@ stands in ``signoff/pending``.
      - ``benches/bootstrap.sp`` prints the droop from 31 ns to 594 ns after
        sampling and the leakage behind it, at vin of 0 and 1.2 V, and the row
        ``sample_switch_droop`` holds it at 0.1 LSB (0.065 LSB at ff_1v98_125 in
-       the first whole run). The model that takes the leakage is not built yet.
+       the first whole run). The bootstrap bench also reads the leakage at 0.6 V,
+       and the model takes all three as a table and applies the droop from the
+       sampling instant to each decision (rows ``model_dnl``, ``model_inl`` and
+       ``model_sndr``).
    * - DR8
      - The CI time budget left out the planted faults and the serial build.
      - minor
      - Faults and build are in the run-time table, and each fault aims at the
        cheapest row that catches it.
      - The README records the wall and CPU time of the last whole CI run on a
-       clean clone (DR16). The circuit and layout faults are built; the model and
-       logic faults are not.
+       clean clone (DR16). Four faults run in CI, each aimed at a short row: the
+       comparator fault at comparator_resolve, the layout fault at the DAC
+       array's own row, the bridge drawn two units wide at model_sndr (three
+       runs of the model) and the late trial bit at logic_bench.
 
 Repairs after the first landing
 -------------------------------

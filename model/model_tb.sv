@@ -123,8 +123,8 @@ module model_tb;
   end
 
   // INPUT
-  // The legs move on a 0.25 ns grid over the clock period that ends at each
-  // sampling edge, which covers the model's tracking window, and hold elsewhere.
+  // The legs move over the clock period that ends at each sampling edge, which
+  // covers the model's tracking window, and hold elsewhere.
   // Until the first sampling edge every rising edge is taken as t = 0, so the
   // window before that edge already carries the phase of the first conversion.
   function automatic real vdiff_at(real time_s);
@@ -148,14 +148,17 @@ module model_tb;
     end
   endtask
 
+  // A ramp and a level are linear over any span, and the model takes the input as
+  // linear between its changes, so only a sine needs the fine grid.
   task automatic hold_or_move(bit moving, real span_ns, real edge_ns);
+    real step_ns = stimulus == "sine" ? STEP_NS : span_ns;
     if (!moving) begin
       #(span_ns);
       return;
     end
     drive(edge_ns);
-    for (int step = 0; step < $rtoi(span_ns / STEP_NS + 0.5); step++) begin
-      #(STEP_NS);
+    for (int step = 0; step < $rtoi(span_ns / step_ns + 0.5); step++) begin
+      #(step_ns);
       drive(edge_ns);
     end
   endtask

@@ -14,13 +14,12 @@ ROOT = spicedeck.ROOT
 BENCHES = ROOT / "benches"
 MODEL = ROOT / "build" / "model" / "yelcap_sar_model"
 LEG_COMMON_MODE_V = 0.6
-# The charge is nearly linear in each leg's input, and its even part cancels between
-# the legs, so the ends of the range serve.
-CHARGE_INPUTS_V = (-1.2, 1.2)
+# One run at full scale puts the P leg at 1.2 V and the N leg at 0 V. The legs are
+# the same circuit, so each leg's table takes the other leg's reading at the other
+# end; the comparator's own mismatch reaches the model through its offset.
+CHARGE_INPUT_V = 1.2
 RON_POINTS = (("0v1", 0.1), ("0v3", 0.3), ("0v5", 0.5), ("0v7", 0.7), ("0v9", 0.9), ("1v1", 1.1), ("1v2", 1.2))
 HOLD_POINTS = (("0", 0.0), ("06", 0.6), ("12", 1.2))
-# The charge bench refers its top-node difference to the 1.7 pF of its stand-in.
-CHARGE_STANDIN_F = 1.7e-12
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
@@ -50,13 +49,12 @@ def element_value(path, name):
 
 def decks():
     """The parameter decks of one corner and sample, each with its settings."""
-    charge_inputs = "( " + " ".join(f"{value:g}" for value in CHARGE_INPUTS_V) + " )"
     return {
         "dac_weights": spicedeck.compose(BENCHES / "dac_weights.sp"),
         "bootstrap": spicedeck.compose(BENCHES / "bootstrap.sp"),
         "preamp_noise": spicedeck.compose(BENCHES / "preamp_noise.sp"),
         "comparator_offset": spicedeck.compose(BENCHES / "comparator_offset.sp"),
-        "preamp_charge": spicedeck.compose(BENCHES / "preamp_charge.sp", settings={"inputs": charge_inputs}),
+        "preamp_charge": spicedeck.compose(BENCHES / "preamp_charge.sp", settings={"inputs": f"( {CHARGE_INPUT_V:g} )"}),
     }
 
 
@@ -111,18 +109,15 @@ def parameters(logs, temperature_c):
     values["offset_v"] = read_figure(logs["comparator_offset"], "offset_mv") * 1e-3
     values["noise_v"] = read_figure(logs["preamp_noise"], "input_noise_mv") * 1e-3
     charge_log = logs["preamp_charge"]
-    count = len(CHARGE_INPUTS_V)
-    values["charge_count"] = count
-    for index, vdiff in enumerate(CHARGE_INPUTS_V):
-        if read_figure(charge_log, f"input_v_{index + 1}") != vdiff:
-            raise ModelError(f"the charge bench's input {index + 1} is not {vdiff} V")
-        # P leg at 0.6 + vdiff/2 rises with vdiff, N leg at 0.6 - vdiff/2 falls, so
-        # the N table is read from the other end.
-        values[f"charge_vin_{index}_v"] = LEG_COMMON_MODE_V + vdiff / 2
-        values[f"charge_p_{index}_c"] = read_figure(charge_log, f"charge_p_fc_{index + 1}") * 1e-15
-        values[f"charge_n_{index}_c"] = read_figure(charge_log, f"charge_n_fc_{count - index}") * 1e-15
-    if values["charge_vin_0_v"] != LEG_COMMON_MODE_V - CHARGE_INPUTS_V[-1] / 2:
-        raise ModelError("the charge inputs are not symmetric about zero")
+    if read_figure(charge_log, "input_v_1") != CHARGE_INPUT_V:
+        raise ModelError(f"the charge bench's input is not {CHARGE_INPUT_V} V")
+    high_leg = read_figure(charge_log, "charge_p_fc_1") * 1e-15
+    low_leg = read_figure(charge_log, "charge_n_fc_1") * 1e-15
+    values["charge_count"] = 2
+    for index, (vin, charge) in enumerate(((LEG_COMMON_MODE_V - CHARGE_INPUT_V / 2, low_leg),
+                                           (LEG_COMMON_MODE_V + CHARGE_INPUT_V / 2, high_leg))):
+        values[f"charge_vin_{index}_v"] = vin
+        values[f"charge_p_{index}_c"] = values[f"charge_n_{index}_c"] = charge
     for name, value in values.items():
         if not math.isfinite(value):
             raise ModelError(f"{name} is {value}")

@@ -35,8 +35,7 @@ def logs(ctop_n=1000.0, ctop_p=1100.0, standin=20.0, switch=10.0):
     ron = "\n".join(f"ron_{label}_ohm = {100 + 10 * index}" for index, (label, _) in enumerate(model_parameters.RON_POINTS))
     hold = "\n".join(f"pedestal_vin{label}_mv = {index - 1}\nleak_vin{label}_na = {-0.5 * (index + 1)}"
                      for index, (label, _) in enumerate(model_parameters.HOLD_POINTS))
-    charge = "\n".join(f"input_v_{index + 1} = {vdiff}\ncharge_p_fc_{index + 1} = {10 * index + 1}\ncharge_n_fc_{index + 1} = {-10 * index - 2}"
-                       for index, vdiff in enumerate(model_parameters.CHARGE_INPUTS_V))
+    charge = "input_v_1 = 1.2\ncharge_p_fc_1 = -7\ncharge_n_fc_1 = 1.5"
     return {
         "dac_weights": f"ctop_n_ff = {ctop_n}\nctop_p_ff = {ctop_p}\nstandin_ff = {standin}\n{weights}\n{weights_p}\n",
         "bootstrap": f"ctop_hold_ff = {switch}\n{ron}\n{hold}\n",
@@ -65,9 +64,9 @@ def test_parameters_keep_signs_units_and_the_n_table_order():
     assert values["leak_0_a"] == pytest.approx(-0.5e-9)
     assert values["pedestal_2_v"] == pytest.approx(1e-3)
     assert [values[f"charge_vin_{index}_v"] for index in range(2)] == pytest.approx([0.0, 1.2])
-    # the N leg is at 0 V when the differential input is +1.2 V, the second input
-    assert values["charge_p_0_c"] == pytest.approx(1e-15) and values["charge_n_0_c"] == pytest.approx(-12e-15)
-    assert values["charge_n_1_c"] == pytest.approx(-2e-15) and values["charge_p_1_c"] == pytest.approx(11e-15)
+    # at +1.2 V the P leg is at 1.2 V and the N leg at 0 V, and each table takes both
+    assert values["charge_p_0_c"] == pytest.approx(1.5e-15) and values["charge_n_0_c"] == pytest.approx(1.5e-15)
+    assert values["charge_p_1_c"] == pytest.approx(-7e-15) and values["charge_n_1_c"] == pytest.approx(-7e-15)
     assert values["ron_6_ohm"] == pytest.approx(160.0)
 
 
@@ -83,7 +82,7 @@ def test_parameters_refuse_a_garbled_weights_log(damage):
 
 def test_parameters_refuse_a_charge_run_at_other_inputs():
     broken = logs()
-    broken["preamp_charge"] = broken["preamp_charge"].replace("input_v_1 = -1.2", "input_v_1 = -0.9")
+    broken["preamp_charge"] = broken["preamp_charge"].replace("input_v_1 = 1.2", "input_v_1 = -1.2")
     with pytest.raises(ModelError):
         model_parameters.from_logs(broken, 27.0)
 
