@@ -1,5 +1,7 @@
 * SOLVER
-* KLU gives the same codes as the default solver at nine tenths of the CPU time.
+* KLU costs nine tenths of the default solver's CPU time. Of the convert bench's
+* codes at three corners, one moved by a code, at an input within 1/8 LSB of its
+* transition.
 .option klu
 
 * SUPPLIES

@@ -157,7 +157,7 @@ power and start-up) held.
        between sampling and the last decision against input; the row
        ``preamp_input_charge`` holds it at 0.1 LSB at every corner (0.010, 0.016
        and 0.014 LSB at tt, ss_1v62_m40 and ff_1v98_125). The convert rows show
-       the converter: 0.36 LSB at tt, 0.21 LSB at ss_1v62_m40 and 0.14 LSB at ff_1v98_125 on the extracted array, of which up to 0.21 LSB is the quantization that four offsets leave. The aim of 0.3 LSB is missed at tt.
+       the converter: 0.36 LSB at tt, 0.11 LSB at ss_1v62_m40 and 0.14 LSB at ff_1v98_125 on the extracted array, of which up to 0.21 LSB is the quantization that four offsets leave. The aim of 0.3 LSB is missed at tt.
    * - DR10
      - At ff_1v98_125 the delay inverters and the bottom-plate reset device of
        the sampling switch overshot 2.03 V (2.06 V Vgs and Vds, 2.10 V Vgd), and a

@@ -23,6 +23,12 @@ synthesisable SystemVerilog, simulated inside ngspice through d_cosim (Verilator
 with transistor-level sky130_fd_sc_hd cells on DVDD between the logic's bridges and
 the analog blocks.
 
+A real-number SystemVerilog model (`model/`, run in Verilator) drives the same
+`rtl/sar_logic.sv` cycle for cycle. Its bit weights, top_m load, switch resistance,
+pedestal and leakage, comparator offset, noise and input charge come from block
+runs that each model bench makes at its own corner and mismatch sample, and the
+model's codes give DNL, INL and SNDR. `doc/notes/model.md` gives its equations.
+
 ## Block diagram
 
 ```
@@ -40,31 +46,49 @@ the analog blocks.
 ## Results
 
 All figures below come from the `signoff run signoff/yelcap_sar.toml` of the CI
-run recorded under Sign-off, on a clean clone of this tree, with every block
-simulated from its schematic (hand-written SPICE with estimated wire loads) except
-the DAC array, which is simulated from its extracted layout in every bench that
-includes it. signoff labels these rows "on the schematic" because the other blocks
-are. The real-number model is not built yet, so no figure is from the model.
+run recorded under Sign-off, on a clean clone of this tree. The view column says
+where each comes from:
+
+- schematic: every block simulated from its hand-written SPICE with estimated
+  wire loads, except the DAC array, which is simulated from its extracted layout
+  in every bench that includes it (signoff labels these rows "on the schematic"
+  because the other blocks are);
+- model: the real-number model (Verilator), whose parameters come from block runs
+  of the same corner and mismatch sample in that run;
+- routed: the SAR logic after the kit's stock OpenROAD flow.
 
 | Row | Limit | Result | Corner of the worst | Bench | View |
 |---|---|---|---|---|---|
-| Linearity after a two-point fit, typical | ±1 LSB | 0.36 LSB | tt | convert | schematic, extracted DAC |
-| Linearity after a two-point fit, every corner | ±2 LSB | 0.36 LSB | tt | convert | schematic, extracted DAC |
-| Offset, untrimmed (reported) | none | -0.013 to +0.115 LSB | | convert | schematic, extracted DAC |
-| Gain error, untrimmed (reported) | none | 2.09 to 2.57 % | | convert | schematic, extracted DAC |
-| Code shift with supply noise | 1 LSB | 1 LSB | tt and ff_1v98_125 (0 at ss_1v62_m40) | supply_noise | schematic, extracted DAC |
+| Linearity after a two-point fit, typical | ±1 LSB | 0.36 LSB | tt | convert | schematic |
+| Linearity after a two-point fit, every corner | ±2 LSB | 0.36 LSB | tt | convert | schematic |
+| Offset, untrimmed (reported) | none | -0.013 to -0.011 LSB | | convert | schematic |
+| Gain error, untrimmed (reported) | none | 2.12 to 2.57 % | | convert | schematic |
+| Code shift with supply noise | 1 LSB | 1 LSB | tt and ff_1v98_125 (0 at ss_1v62_m40) | supply_noise | schematic |
 | Comparator decision for 1 mV | 8 ns | 1.29 ns | ss_1v62_m40 | comparator | schematic |
 | Preamplifier input noise, .noise estimate at 125 C | 0.7 mV rms | 0.36 mV rms | ff_1v98_125 | preamp_noise | schematic |
 | Bias start-up after a 10 us ramp | 10 us | 8.6 us | ss_1v62_m40 | bias_startup | schematic |
-| Total power at 1 MS/s | 200 uW | 55.1 uW | tt | power | schematic, extracted DAC, plus OpenSTA estimate of the logic |
-| Model DNL, INL, SNDR and agreement | | not built | | | model |
-| Logic bench, reset test and flow | | not built | | | |
+| Total power at 1 MS/s | 200 uW | 76.0 uW | tt | power | schematic, routed logic |
+| DNL, five mismatch draws a corner | ±0.5 LSB | 0.30 LSB | tt | model_linearity | model |
+| INL, five mismatch draws a corner | ±1 LSB | 0.29 LSB | ff_1v98_125 | model_linearity | model |
+| INL, stretch | ±0.5 LSB | 0.29 LSB, met | ff_1v98_125 | model_linearity | model |
+| SNDR, tone 0.5 dB below the model's full scale | 56 dB | 60.3 dB | ff_1v98_125 | model_sndr | model |
+| SNDR, stretch | 58 dB | 60.3 dB, met | ff_1v98_125 | model_sndr | model |
+| Model against transistors, eight levels | 1 LSB | 1 LSB | tt | agreement | model and schematic |
+| Logic bench, failed checks | 0 | 0 | | logic | RTL with the model |
+| Outputs unknown after reset, Icarus | 0 | 0 | | logic | RTL |
+| Worst setup slack, slow and fast, 5 % derate | 0 | 5.05 ns | fast | flow | routed |
+| Worst hold slack, slow and fast, 5 % derate | 0 | 0.095 ns | fast | flow | routed |
+| Routing and antenna violations | 0 | 0 | | flow | routed |
 
 The linearity figure is the largest error of the mean code of each of eight DC
 levels, each converted at four offsets a quarter LSB apart, which leaves up to
-0.21 LSB of quantization in each mean. The supply-noise inputs sit within 1/8 LSB
-of a code transition, so a one-code shift, at the limit, is the expected reading. The largest single-code error, the codes themselves and the fitted
-errors are printed by the convert bench and plotted in `doc/datasheet.md`.
+0.21 LSB of quantization in each mean. The supply-noise inputs sit within 3/32 LSB
+of a code transition, so a one-code shift, at the limit, is the expected reading.
+The logic's share of the power is OpenSTA's figure on the routed netlist of the
+flow with its SPEF, at the typical Liberty, with the activity of eight whole
+conversions at 1 MS/s from a gate-level run; the logic draws no current in the
+converter's transient, where it runs in d_cosim. The datasheet, `doc/datasheet.md`,
+gives the curves, the per-corner tables and the agreement codes.
 
 Rows of the project's own are in `signoff/yelcap_sar.toml`: the DR1 excursion
 case, device stress of the sampling switch (with a full-scale step) and of the
@@ -74,8 +98,10 @@ draws at every corner, and the DNL of the transistor DAC over five mismatch
 draws. The drawn array has its own configuration, `signoff/dac_array.toml`,
 which ends in SIGNOFF PASS: DRC and LVS clean, DNL of the extracted array
 0.014 to 0.019 LSB against the parasitic share of 0.14 LSB, and the step at every
-32nd code within 0.981 to 0.996 LSB. Every unmet row and every part not built yet
-is listed, with its reason and best figure, in `signoff/pending`.
+32nd code within 0.981 to 0.996 LSB. Four planted faults run in CI (`tests/faults/`):
+a comparator latch at long channel, a bottom net routed under the bridge, a bridge
+entered two units wide (it takes the model's SNDR to 38 dB) and a SAR trial bit set
+one cycle late. `signoff/pending` is empty.
 
 ## Setting up and running
 
@@ -87,14 +113,16 @@ bash scripts/setup.sh && make convert    # set up, then convert the eight levels
 make check                               # the Python tests, then signoff run on every configuration in signoff/
 ```
 
-`make` builds the logic's d_cosim library and the DAC array's GDS in `build/`.
+`make` builds the logic's d_cosim library, the DAC array's GDS, and the
+real-number model and its logic bench (Verilator) in `build/`.
 `make convert` then runs the convert bench at tt through `signoff sim`; the codes of
 each offset, the mean codes and the errors after the fit are printed with the
 figures. Two longer runs stay outside CI and record their results:
 `make dac-rules` reruns the parasitic sweeps at the three corners (about
 12 minutes) and rewrites `layout/dac_rules.toml` and its plots, and
 `make crossings` runs every block bench at the crossings of the specification's
-ranges and writes `doc/notes/crossings.md`.
+ranges and writes `doc/notes/crossings.md`. `make plots` redraws the datasheet's
+curves from the last whole signoff run.
 
 ## Sign-off
 
@@ -102,21 +130,20 @@ The project needs `signoff`, the sign-off command installed on the project's
 machines; it is not part of this repository. It runs the benches at the corners of
 `signoff/yelcap_sar.limits.toml` and holds each figure to the specification, and
 for the drawn array (`signoff/dac_array.toml`) it also checks DRC, LVS and the
-extraction. Only a
-run whose last line is SIGNOFF PASS is signed off. The tree now ends in SIGNOFF OPEN,
-because the rows in `signoff/pending` are still open.
+extraction. Only a run whose last line is SIGNOFF PASS is signed off. Both
+configurations now end in SIGNOFF PASS.
 
-CI (`.ci/run`) installs the system and Python packages, builds the logic library
-and the DAC array's GDS, runs `make check` and prints `signoff/pending`. Its last
-whole run, `time bash .ci/run` on a fresh clone with an empty HOME and CI=true on an
-8-core machine, took 16.6 minutes of wall time (995 s by its own count) and
-104.3 minutes of CPU time (103.8 user and 0.5 system, all processes). Of that,
-`signoff run signoff/dac_array.toml` took about 40 s and the spec rows of
-`signoff run signoff/yelcap_sar.toml` most of the rest, mostly in the converter
-benches (convert, supply_noise with its mismatch draws, overrange, dr1_top_l and
-power). That run has two planted faults and the extracted array, but no model,
-logic bench or flow yet, which will add to it. On a 2-core machine the same CPU
-time gives nearly an hour of wall time.
+CI (`.ci/run`) installs the system and Python packages, builds the logic library,
+the DAC array's GDS and the model, runs `make check` and prints `signoff/pending`.
+Its last whole run, `time bash .ci/run` on a fresh clone with an empty HOME and
+CI=true on an 8-core machine, took 16.1 minutes of wall time (964 s by its own
+count) and 104.6 minutes of CPU time (103.6 user and 1.0 system, all processes).
+The spec rows of `signoff run signoff/yelcap_sar.toml` took 817 s of that wall
+time, its four faults 52 s and `signoff run signoff/dac_array.toml` about 40 s.
+Most of the CPU time goes to the converter transients (supply_noise with its
+mismatch draws, convert, agreement, overrange, dr1_top_l and power) and to the
+fifteen model_linearity runs, each of which simulates its own block decks. On a
+2-core machine the same CPU time gives nearly an hour of wall time.
 
 ## Files
 
@@ -125,7 +152,9 @@ time gives nearly an hour of wall time.
 | `spice/` | One block a file; `comparator.spice` and `yelcap_sar.spice` on top |
 | `benches/` | ngspice decks; `converter_board.sp` is the board around the macro |
 | `rtl/` | `sar_logic.sv` and its d_cosim wrapper `sar_cosim.sv` |
-| `scripts/` | Python: command benches, fit, power, DAC sweeps, plots |
+| `model/` | Real-number model, its command-line top, the logic bench, the reset test, `model.mk` |
+| `flow/` | ORFS configuration, SDC and the flow script of sar_logic |
+| `scripts/` | Python: command benches, fit, DNL, INL and SNDR, model parameters, power, DAC sweeps, plots |
 | `layout/` | `dac_array.py` (klayout.db), and `dac_rules.toml`, generated by `scripts/dac_sweep.py` |
 | `signoff/` | The locked limits, `yelcap_sar.toml`, `dac_array.toml`, `pending` |
 | `tests/` | Python tests, `cases/` (own inputs), `fixtures/`, `faults/` |

@@ -1,11 +1,20 @@
 # yelcap_sar datasheet
 
 yelcap_sar converts a differential input of ±1.2 V into a 10-bit offset-binary code
-once every 16 cycles of a 16 MHz clock. This page gives the pins, the operating
-conditions and the conversion timing, and the curves behind the results table of the
-README. Every figure here comes from the schematic blocks (hand-written SPICE with
-estimated wire loads) in the signoff run named with it, with the DAC array
-simulated from its extracted layout. Nothing is from the model yet.
+once every 16 cycles of a 16 MHz clock. It samples on the top plates of a split
+capacitor DAC through bootstrapped switches and decides with a StrongARM latch
+behind a resistively loaded preamplifier. The reference (1.2 V) comes from outside
+and is decoupled on chip.
+
+Every figure below comes from the CI run that the README records, `signoff run
+signoff/yelcap_sar.toml` on a clean clone, and each table says which view it
+comes from:
+
+- schematic: the hand-written SPICE blocks with estimated wire loads, with the
+  DAC array simulated from its extracted layout wherever it is part of the bench;
+- model: the real-number model, with every parameter taken from block runs of
+  the same corner and mismatch sample in that run;
+- routed: the SAR logic after the kit's stock OpenROAD flow.
 
 ## Pins
 
@@ -26,56 +35,182 @@ simulated from its extracted layout. Nothing is from the model yet.
 |---|---|
 | Resolution, rate | 10 bits, 1 MS/s |
 | LSB | 2.344 mV differential |
+| Code | offset binary, 0 at -1.2 V, 1023 at +1.2 V |
 | Input source | up to 500 ohm per leg |
 | Reference source | 1.2 V, up to 25 ohm and 2 nH |
 | Temperature | -40 to 125 C |
 
 ## Conversion timing
 
-A conversion takes 16 clock cycles. The input is tracked for six cycles (375 ns)
-and sampled at the rising edge of cycle 0, when track falls. The comparator decides
-while clk is low in cycles 0 to 9, and each decision is taken at the next rising
-edge. At the rising edge of cycle 10 the code is registered on data and valid is
-high for one cycle, the DAC returns to mid-scale and tracking resumes. The first
-conversion samples at the eighth rising edge of clk after rst_n rises.
+```
+cycle     10  11  12  13  14  15 | 0   1   2   3   4   5   6   7   8   9 | 10
+clk      _|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_
+track    ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|_______________________________________|‾‾‾‾
+decision                           ^   ^   ^   ^   ^   ^   ^   ^   ^   ^
+                                  b9  b8  b7  b6  b5  b4  b3  b2  b1  b0
+valid    ________________________________________________________________|‾|_
+```
 
-## Linearity
+The input is tracked for six cycles (375 ns) and sampled at the rising edge of
+cycle 0, when track falls. The comparator decides while clk is low in cycles 0
+to 9 (b9 first) and each decision is taken at the next rising edge. At the rising
+edge of cycle 10 the code is registered on data and valid is high for one cycle,
+the DAC returns to mid-scale and tracking resumes. The first conversion samples
+at the eighth rising edge of clk after rst_n rises.
+
+## Summary
+
+| Figure | Limit | Result | Worst corner | View |
+|---|---|---|---|---|
+| Linearity after a two-point fit, typical | ±1 LSB | 0.36 LSB | tt | schematic |
+| Linearity after a two-point fit, every corner | ±2 LSB | 0.36 LSB | tt | schematic |
+| Code shift with supply noise | 1 LSB | 1 LSB, inputs within 3/32 LSB of a transition | tt, ff_1v98_125 | schematic |
+| Comparator decision for 1 mV | 8 ns | 1.29 ns | ss_1v62_m40 | schematic |
+| Preamplifier input noise, .noise estimate at 125 C | 0.7 mV rms | 0.36 mV rms | ff_1v98_125 | schematic |
+| DNL, five mismatch draws a corner | ±0.5 LSB | 0.30 LSB | tt | model |
+| INL, five mismatch draws a corner | ±1 LSB (±0.5 stretch) | 0.29 LSB | ff_1v98_125 | model |
+| SNDR, 497.8 kHz tone 0.5 dB below full scale | 56 dB (58 stretch) | 60.3 dB | ff_1v98_125 | model |
+| Model against transistors, eight levels | 1 LSB | 1 LSB | tt | model, schematic |
+| Total power at 1 MS/s | 200 uW | 76.0 uW | tt | schematic, routed logic |
+| Offset, untrimmed (reported) | none | -0.013 to -0.011 LSB | | schematic |
+| Gain error, untrimmed (reported) | none | 2.12 to 2.57 % | | schematic |
+
+## Transfer, DNL and INL (model)
+
+![Model transfer](img/model_transfer.png)
+
+![Model DNL and INL](img/model_dnl_inl.png)
+
+The model converts a ramp of 65536 conversions from -1.3 V to +1.3 V, about 58
+hits a code, and the code density gives DNL (end codes excluded) and end-point
+INL. The plots are the first mismatch draw at tt (bench model_linearity, run
+tt_sample_1), drawn by `python3 scripts/plot_model.py` from that run. The steps of
+the INL at codes 128, 384, 640 and 896, where bit 7 changes, are that draw's
+capacitor mismatch. No draw has a
+missing code.
+
+| Corner | DNL, worst of five draws | INL, worst of five draws |
+|---|---|---|
+| tt | 0.30 LSB | 0.24 LSB |
+| ss_1v62_m40 | 0.19 LSB | 0.19 LSB |
+| ff_1v98_125 | 0.27 LSB | 0.29 LSB |
+
+The DNL figures hold the histogram's own scatter. Without mismatch, where the
+weights alone give 0.011 LSB of DNL, the same ramp reads 0.19 LSB at tt
+(`signoff sim signoff/yelcap_sar.toml model_linearity --corner tt --samples 0`,
+run after the CI run), because the kT/C and comparator noise move each
+transition and about 58 hits a code resolve it to about a tenth of an LSB.
+
+## SNDR (model)
+
+![Model spectrum](img/model_spectrum.png)
+
+The model_sndr bench first converts a ramp of 16384 conversions and takes the
+model's full scale from its first and last transitions. The tone, 2039 cycles in
+4096 conversions (497.8 kHz), sits 0.5 dB below that full scale, because a
+±1.2 V tone would clip on the gain error that the top_m load leaves. The
+spectrum is coherent and has no window. The plot is the tt run.
+
+| Corner | Full scale | Tone | SNDR | ENOB |
+|---|---|---|---|---|
+| tt | ±1.1736 V | 1.1079 V peak | 60.9 dB | 9.82 |
+| ss_1v62_m40 | ±1.1765 V | 1.1107 V peak | 61.1 dB | 9.85 |
+| ff_1v98_125 | ±1.1699 V | 1.1044 V peak | 60.3 dB | 9.72 |
+
+The model takes its comparator noise from the preamplifier's .noise, which is an
+estimate (0.25, 0.20 and 0.36 mV rms at the three corners), and its kT/C from
+the top_m capacitance of the corner (48, 40 and 60 uV rms a side).
+
+## Linearity of the transistors (schematic)
 
 ![Errors after a two-point fit](img/linearity_extracted_dac.png)
 
 The convert bench converts eight DC levels at the centres of codes 64 + 128 k, each
 at offsets of -3/8, -1/8, +1/8 and +3/8 LSB, and fits a line through the mean codes
 of the first and last levels. The plot shows the error of each level's mean code
-from that line at the three corners of `signoff run signoff/yelcap_sar.toml`
-(bench convert) in the CI run that the README records. It is drawn by `python3 scripts/plot_linearity.py` from that run.
+from that line at the three corners (bench convert), drawn by `python3
+scripts/plot_linearity.py`.
 
 | Corner | Largest error of a mean code | Largest single-code error | Offset | Gain error |
 |---|---|---|---|---|
 | tt | 0.36 LSB | 0.73 LSB | -0.011 LSB | 2.23 % |
-| ss_1v62_m40 | 0.21 LSB | 0.59 LSB | +0.115 LSB | 2.09 % |
+| ss_1v62_m40 | 0.11 LSB | 0.48 LSB | -0.011 LSB | 2.12 % |
 | ff_1v98_125 | 0.14 LSB | 0.51 LSB | -0.013 LSB | 2.57 % |
 
 Each mean code carries up to 0.21 LSB of quantization from its four offsets, so
 the smaller figures here are at the resolution of the bench.
 
-The full scale is a little below ±1.2 V because the top_m parasitic (the extracted
-wiring, the sampling switch and the comparator input) is not part of any bit
-weight. That shows as gain error, which is reported and not bound.
+## Model against transistors
 
-## Power
+The agreement bench converts the same eight levels once each on the transistors
+(one convert deck at offset 0) and on the model with parameters from its own
+block runs at tt.
 
-At tt and 1 MS/s, from the power bench of the same run (schematic blocks with
-the extracted DAC), averaged over two whole conversions:
+| Level (code centre) | 64 | 192 | 320 | 448 | 576 | 704 | 832 | 960 |
+|---|---|---|---|---|---|---|---|---|
+| Transistors | 54 | 185 | 316 | 446 | 577 | 708 | 839 | 970 |
+| Model | 54 | 185 | 316 | 447 | 578 | 708 | 839 | 970 |
 
-| Part | Power |
-|---|---|
-| AVDD (sampling switches, comparator, bias) | 16.8 uW |
-| VREF (DAC switching, from the 1.2 V source) | 8.6 uW |
-| DVDD (kit interface cells) | 2.8 uW |
-| SAR logic, OpenSTA estimate | 26.9 uW |
-| Total | 55.1 uW |
+The two differences of one code sit at levels 448 and 576. The convert bench
+reads level 448 as 446 at -3/8 LSB and 447 at -1/8 LSB, so both converters place
+that input within a quarter LSB of a transition. The gain of the two agrees to
+about 0.1 %: the full scale of the model is ±1.1736 V at tt, and the convert
+bench's gain error of 2.23 % gives ±1.1738 V.
 
-The logic runs in d_cosim and draws no current in the transient, so its share is
-an OpenSTA estimate on a Yosys netlist of sar_logic (106 sky130_fd_sc_hd cells,
-typical corner) at 16 MHz, with the activity of one conversion from a gate-level
-Icarus run.
+## Comparator
+
+| Corner | Decision for 1 mV (schematic) | Preamplifier bandwidth (schematic) | Input noise at 125 C, .noise estimate (schematic) |
+|---|---|---|---|
+| tt | 0.63 ns | 64.3 MHz | 0.31 mV rms |
+| ss_1v62_m40 | 1.29 ns | 49.2 MHz | 0.28 mV rms |
+| ff_1v98_125 | 0.43 ns | 100.3 MHz | 0.36 mV rms |
+
+## Supply noise (schematic)
+
+The supply_noise bench converts three DC inputs, each placed within 3/32 LSB of a
+code transition by a quiet search, with 50 mV peak at 1 MHz on AVDD and a 100 mV
+square wave at 8 MHz with 2 ns edges on DVDD, at two phases. The largest code
+shift is 1 LSB at tt and ff_1v98_125 and 0 at ss_1v62_m40, and 1 LSB or less in
+each of two mismatch draws at every corner. Because the inputs sit beside
+transitions, a shift of one code is the expected reading.
+
+## Power at tt and 1 MS/s
+
+| Part | Power | View |
+|---|---|---|
+| AVDD (sampling switches, comparator, bias) | 16.8 uW | schematic |
+| VREF (DAC switching, from the 1.2 V source) | 8.6 uW | schematic |
+| DVDD (kit interface cells) | 2.8 uW | schematic |
+| SAR logic | 47.8 uW | routed |
+| Total | 76.0 uW | |
+
+The supplies are averaged over two whole conversions of the power bench. The logic
+runs in d_cosim and draws no current there, so its share is OpenSTA's figure on
+the routed netlist of the stock flow with its SPEF, at the typical Liberty, with
+the activity of eight whole conversions from a gate-level Icarus run of that
+netlist.
+
+## SAR logic (routed)
+
+| Figure | Limit | Result |
+|---|---|---|
+| Worst setup slack, slow and fast corners, 5 % derate | 0 | 5.05 ns (fast) |
+| Worst hold slack, slow and fast corners, 5 % derate | 0 | 0.095 ns (fast) |
+| Routing, antenna, slew, capacitance and fanout violations | 0 | 0 |
+| Self-checking bench around the model, failed checks | 0 | 0 of 168476 |
+| Outputs unknown after reset (Icarus) | 0 | 0 |
+
+The flow places 183 sky130_fd_sc_hd cells on a core of 63.9 x 62.6 um. The worst
+setup slack is the bound on rst_n, and the worst hold slack is the removal check
+of the synchronised reset.
+
+## DAC layout (extracted)
+
+![DAC array](img/dac_array.png)
+
+Both sides of the split DAC, 118 x 78 um, drawn by `layout/dac_array.py` from
+the limits in `layout/dac_rules.toml`. Its own configuration,
+`signoff/dac_array.toml`, ends in SIGNOFF PASS: DRC and LVS clean, DNL of the
+extracted array 0.014 to 0.019 LSB and the step at every 32nd code within 0.981
+to 0.996 LSB. Five mismatch draws of the DAC weights bench on the extracted array
+read 0.013 to 0.267 LSB of DNL at tt.

@@ -79,3 +79,39 @@ took one deck more for the same result, which cost about 5 CPU-minutes over the
 nine supply-noise runs of CI.
 It prints the position of each transition beside the shift, so that the mismatch
 row shows its draws.
+
+## CI past its CPU budget
+
+With the model, the logic bench and the flow added, a clean clone took
+154.0 CPU-minutes for CI (153.9 user, 1.1 system) against the budget of 120,
+in 20.5 minutes of wall time. Two causes stood out.
+
+- signoff keeps every core busy with one run each, and the command benches ran
+  their decks side by side on top of that (five decks for each model run, four
+  for convert), up to about 40 ngspice processes on 8 cores. The same convert
+  deck took 89 CPU-seconds alone and about 122 in CI. `spicedeck.run` now runs a
+  command bench's decks one after the other unless told otherwise.
+- Several decks spent time that no figure used. The converter decks ran 350 ns
+  past the valid pulse of their last conversion, the bootstrap bench simulated a
+  second conversion and a capacitance copy that only its AC reading needs, the
+  DAC settling bench stepped at 20 ps, the DR1 deck at 0.25 ns, and the model's
+  ramp moved its input every 0.25 ns although the model takes it as linear
+  between changes.
+
+We compared every changed bench with its earlier setting before taking it:
+
+| Change | Figures | CPU |
+|---|---|---|
+| KLU in the converter decks | convert codes equal at tt and ff_1v98_125; at ss_1v62_m40 one code of 32 moved (level 64 at -1/8 LSB, 54 against 55), which moves the linearity figure there from 0.21 to 0.11 LSB | 89 s against 99 s a convert deck |
+| Converter decks end 50 ns after the last valid pulse | codes read at the same valid pulse | 8 % of supply_noise, 3.5 % of convert |
+| DAC settling at a 0.1 ns limit | settling times within 2 ps at every corner | 10 s against 31 s a run |
+| DR1 deck at a 1 ns limit | largest Vgd 1.6 mV higher at ff_1v98_125 | 48 s against 80 s a run |
+| Bootstrap bench reads the first conversion | Ron and droop equal, pedestals within 0.16 mV | 11 s against 15 s a run |
+| Model ramp moves once a clock period | codes equal | 1.3 s against 8.2 s |
+
+Tried and dropped: reltol of 2e-3 (25 % faster, but four of the eight convert
+codes moved by one), abstol of 1e-10 (slower, one code moved), gear integration
+in the convert deck (117 s against 89 s), and a looser reltol in the DAC weights
+bench (5 % faster, not worth the change). The next clean clone took 132.9
+CPU-minutes with the first cause fixed and KLU, and 104.6 CPU-minutes (16.1
+minutes of wall time) with all of the above.

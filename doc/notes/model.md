@@ -18,7 +18,7 @@ Per side x (P or N), with vin_x the leg's input:
 | Pedestal | held_x = top at the sampling edge + pedestal(vin_x) | bootstrap bench, hold copies at 0, 0.6 and 1.2 V |
 | kT/C | held_x += N(0, sqrt(k T / ctop_x)) | ctop_x (below) and the corner's temperature |
 | Charge redistribution | top_x = held_x - sum_k weight_x_k (ctl_x_k - ctl_x_k at sampling) | DAC weights bench, both sides, extracted array |
-| Comparator input charge | top_x -= charge_x(vin_x) / ctop_x from the first decision on | input-charge bench, three inputs |
+| Comparator input charge | top_x -= charge_x(vin_x) / ctop_x from the first decision on | input-charge bench, one run at +1.2 V |
 | Droop | top_x += leak(vin_x) (t - t_sample) / ctop_x | bootstrap bench, hold copies |
 | Decision | comp = top_p - top_n + offset + N(0, noise) > 0 | offset: comparator offset deck; noise: preamplifier .noise (an estimate) |
 
@@ -51,6 +51,12 @@ from the converter's by as much, 3 LSB at the outer levels of the agreement benc
 - The charge is applied in full from the first decision. The decisions that set
   the code happen with both top plates near the common mode, where the table was
   read.
+- The charge bench runs once, at +1.2 V, which puts the P leg at 1.2 V and the N
+  leg at 0 V. The legs are the same circuit, so each leg's table takes the other
+  leg's reading at the other end, and is a straight line between 0 and 1.2 V.
+  The charge bench's own sweep shows its residual after that line within
+  0.023 LSB at every corner, and its part even in the input cancels between the
+  legs. The comparator's mismatch reaches the model through its offset alone.
 - The pedestal is read on a 1.7 pF stand-in and used in volts.
 - The comparator offset is found by a bisection of ten halvings over ±40 mV,
   each a single decision from the operating point, so it is resolved to 0.08 mV
@@ -65,7 +71,7 @@ from the converter's by as much, 3 LSB at the outer levels of the agreement benc
 
 | Bench | Model runs | Figure |
 |---|---|---|
-| model_linearity | ramp of 65536 conversions from -1.3 to +1.3 V, about 58 hits a code | DNL and INL from the code density, end codes excluded, end-point INL |
+| model_linearity | ramp of 65536 conversions from -1.3 to +1.3 V, about 58 hits a code; the input moves once a clock period, since the model takes it as linear between changes | DNL and INL from the code density, end codes excluded, end-point INL |
 | model_sndr | ramp of 16384 conversions for the full scale, then 4096 conversions of a tone of 2039 cycles (497.8 kHz), 0.5 dB below that full scale | SNDR, coherent, no window |
 | agreement | the eight DC levels of the convert bench at their code centres, once each, beside one transistor convert deck | largest code difference |
 
