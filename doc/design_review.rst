@@ -265,3 +265,17 @@ Open points
   by it: the first inverter of the sampling switch and of the clamp drive, and
   every kit cell on DVDD. No row holds them, and the plan does not say which
   limit applies there.
+- Several readings depend on the simulator's step control more than their rows
+  allow for at a glance. The sampling pedestal moves by up to 1.3 mV between gear
+  and trapezoidal integration at ff_1v98_125, the input-charge residual does not
+  settle below about 0.02 LSB as the step limit shrinks, and a comparator alone
+  misread 10 mV at a 0.2 ns step limit. The benches keep the settings whose
+  figures were compared (``doc/notes/comparator.md``), and the converter decks'
+  2 ns limit was compared with 0.25 ns at tt only.
+- The model takes the comparator's input charge from one run at +1.2 V and fills
+  each leg's table from the other leg, and refers the charge to the 1.7 pF of the
+  charge bench's stand-in. Both are approximations of the model, listed in
+  ``doc/notes/model.md``; the agreement bench reads 1 LSB, at its limit, at two
+  levels whose inputs lie within a quarter LSB of a transition.
+- CI takes 104.6 of its 120 CPU-minutes. The supply-noise bench, nine runs of
+  seven converter decks each, is close to half of it.
