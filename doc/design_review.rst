@@ -270,12 +270,16 @@ Open points
   and trapezoidal integration at ff_1v98_125, the input-charge residual does not
   settle below about 0.02 LSB as the step limit shrinks, and a comparator alone
   misread 10 mV at a 0.2 ns step limit. The benches keep the settings whose
-  figures were compared (``doc/notes/comparator.md``), and the converter decks'
-  2 ns limit was compared with 0.25 ns at tt only.
+  figures were compared (``doc/notes/comparator.md``). The converter decks'
+  2 ns limit gives the same codes as 0.25 ns at tt, and two codes of 32 a corner
+  differ at ss_1v62_m40 and ff_1v98_125, each within a quarter LSB of its
+  transition.
 - The model takes the comparator's input charge from one run at +1.2 V and fills
   each leg's table from the other leg, and refers the charge to the 1.7 pF of the
   charge bench's stand-in. Both are approximations of the model, listed in
   ``doc/notes/model.md``; the agreement bench reads 1 LSB, at its limit, at two
   levels whose inputs lie within a quarter LSB of a transition.
-- CI takes 104.6 of its 120 CPU-minutes. The supply-noise bench, nine runs of
-  seven converter decks each, is close to half of it.
+- CI took 104.6 and then 89.2 of its 120 CPU-minutes in two runs of the same
+  tree. The supply-noise bench, nine runs of seven converter decks each, is about
+  40 % of it, so a further row on the converter would need a cheaper search for
+  the code transitions.

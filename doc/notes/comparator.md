@@ -156,5 +156,7 @@ drains move the right way, and only the coarse integration of the first 0.3 ns o
 regeneration lost the sign. The offset deck now bisects over ten single decisions
 from the operating point with a 50 ps limit, which reads 0.04 mV nominal at every
 corner and costs about 7 CPU-seconds. The converter decks keep their 2 ns limit,
-because their codes were compared at tt with 0.25 ns and agree; at ss_1v62_m40
-and ff_1v98_125 that comparison was not run.
+because their codes were compared at tt with 0.25 ns and agree. At ss_1v62_m40
+and ff_1v98_125 two of the 32 codes of each corner differ between the two
+limits (see the converter bench notes), each at an input within a quarter LSB of
+its transition.

@@ -114,4 +114,21 @@ codes moved by one), abstol of 1e-10 (slower, one code moved), gear integration
 in the convert deck (117 s against 89 s), and a looser reltol in the DAC weights
 bench (5 % faster, not worth the change). The next clean clone took 132.9
 CPU-minutes with the first cause fixed and KLU, and 104.6 CPU-minutes (16.1
-minutes of wall time) with all of the above.
+minutes of wall time) with all of the above. A second clean clone of the same
+tree took 89.2 CPU-minutes and 14.1 minutes, with the same figures, so a run's
+CPU time moves by about 15 % from one run to the next.
+
+## Step limit at the slow and fast corners
+
+The 2 ns step limit was first compared with 0.25 ns at tt only. After the latch
+misread of the comparator offset deck, we ran the convert bench at ss_1v62_m40 and
+ff_1v98_125 with a 0.25 ns limit as well (`signoff sim`, KLU, schematic blocks and
+the extracted DAC) and compared its 32 codes a corner with those of the CI run.
+Two codes a corner differ by one: at ff_1v98_125 level 704 at -3/8 LSB (708
+against 709) and level 576 at -1/8 LSB (578 against 577), at ss_1v62_m40 level 64
+at -1/8 LSB (55 against 54) and level 576 at +1/8 LSB (578 against 577). Each of
+these inputs has a neighbouring offset, a quarter LSB away, that reads the other
+code, so the inputs lie within a quarter LSB of a transition, and the bench
+resolves the transitions to about that. The linearity figure reads 0.18 LSB at
+both corners with 0.25 ns, against 0.14 and 0.11 LSB with 2 ns, far inside the
+2 LSB limit. The CI decks keep 2 ns.
