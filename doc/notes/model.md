@@ -38,7 +38,8 @@ with C_switch the bootstrap bench's reading of the switch in hold and C_wire the
 value of Cw_top_m_p in `spice/yelcap_sar.spice`, and every weight is scaled by
 C_bench,x / ctop_x. At tt that is 1777.2 fF less 20.2 fF plus 4.5 fF and 3 fF,
 so the weights rise by 0.72 %. Without that scaling the model's gain would differ
-from the converter's by as much, 3 LSB at the outer levels of the agreement bench.
+from the converter's by as much, which works out at 3 LSB at the outer levels of
+the agreement bench (computed, not run).
 
 ## Approximations
 
