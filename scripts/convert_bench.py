@@ -1,4 +1,4 @@
-"""Eight DC levels at four quarter-LSB offsets, run side by side, judged on the mean code of each level."""
+"""Eight DC levels at four quarter-LSB offsets, one deck an offset, judged on the mean code of each level."""
 
 import os
 import sys

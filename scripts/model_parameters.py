@@ -6,6 +6,7 @@ import re
 import subprocess
 from pathlib import Path
 
+import code_density
 import dac_sweep
 import spicedeck
 from power_total import ReadError, read_figure
@@ -169,17 +170,17 @@ def run_model(params, folder, name, stimulus, conversions, seed, minutes=10):
     if done.returncode != 0:
         raise ModelError(f"{name}: the model failed ({done.returncode}): {(done.stdout + done.stderr).strip()[-300:]}")
     try:
-        values = [int(line) for line in codes.read_text().split()]
-    except (OSError, ValueError) as error:
-        raise ModelError(f"{name}: unreadable codes: {error}") from None
+        values = code_density.read_codes(codes).tolist()
+    except code_density.MeasurementError as error:
+        raise ModelError(f"{name}: {error}") from None
     if len(values) != conversions:
         raise ModelError(f"{name}: {len(values)} codes for {conversions} conversions")
     return values
 
 
 def block_runs(folder, extra=None):
-    """Simulate the parameter decks, and any extra decks, side by side. Returns the model's
-    parameter file and the logs."""
+    """Simulate the parameter decks, and any extra decks, one after the other. Returns the
+    model's parameter file and the logs."""
     temperature = os.environ.get("SIGNOFF_TEMP")
     if temperature is None:
         raise ModelError("SIGNOFF_TEMP is not set; run this through signoff")

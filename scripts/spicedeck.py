@@ -61,9 +61,10 @@ def compose(deck, parameters=None, settings=None):
 def run(decks, folder, minutes=20, jobs=1):
     """Run the named decks, jobs at a time, one ngspice thread each. Returns {name: log text}.
 
-    signoff already runs as many benches side by side as there are cores, and a run
-    that starts more processes than that costs CPU time in cache misses, so a
-    command bench runs its decks one after the other unless told otherwise."""
+    signoff already runs as many benches side by side as there are cores. Decks run
+    side by side on top of that took more CPU time each (a convert deck 89 s alone
+    and about 122 s in CI), so a command bench runs its decks one after the other
+    unless told otherwise."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
 
