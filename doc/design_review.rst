@@ -279,7 +279,7 @@ Open points
   charge bench's stand-in. Both are approximations of the model, listed in
   ``doc/notes/model.md``; the agreement bench reads 1 LSB, at its limit, at two
   levels whose inputs lie within a quarter LSB of a transition.
-- CI took 104.6 and then 89.2 of its 120 CPU-minutes in two runs of the same
-  tree. The supply-noise bench, nine runs of seven converter decks each, is about
+- CI took 104.6, 89.2 and 102.0 of its 120 CPU-minutes in three runs with the
+  same figures. The supply-noise bench, nine runs of seven converter decks each, is about
   40 % of it, so a further row on the converter would need a cheaper search for
   the code transitions.

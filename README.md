@@ -135,18 +135,18 @@ configurations now end in SIGNOFF PASS.
 
 CI (`.ci/run`) installs the system and Python packages, builds the logic library,
 the DAC array's GDS and the model, runs `make check` and prints `signoff/pending`.
-Its last whole run, `time bash .ci/run` on a fresh clone with an empty HOME and
-CI=true on an 8-core machine, took 14.1 minutes of wall time (844 s by its own
-count) and 89.2 minutes of CPU time (88.3 user and 0.8 system, all processes).
-The run before it, of the same benches and with the same figures, took 16.1
-minutes and 104.6 CPU-minutes, so the CPU time of a run varies by about 15 % from
-one run to the next. In the last run the spec rows of `signoff run
-signoff/yelcap_sar.toml` took 704 s of wall time, its four faults 87 s and
+Its last whole run, `time bash .ci/run` on a fresh clone beside `../shared`, with
+an empty HOME and CI=true on an 8-core machine, took 16.0 minutes of wall time
+(961 s by its own count) and 102.0 minutes of CPU time (101.0 user and 1.0
+system, all processes). Two earlier runs of the same benches, with the same
+figures, took 104.6 and 89.2 CPU-minutes, so the CPU time of a run varies by about
+15 % from one run to the next. In the last run the spec rows of `signoff run
+signoff/yelcap_sar.toml` took 806 s of wall time, its four faults 91 s and
 `signoff run signoff/dac_array.toml` about 40 s. Most of the CPU time goes to the
 converter transients (supply_noise with its mismatch draws, about 40 % of the
 whole, then convert, agreement, overrange, dr1_top_l and power) and to the fifteen
 model_linearity runs, each of which simulates its own block decks. On a
-2-core machine the same CPU time gives 45 to 52 minutes of wall time.
+2-core machine the same CPU time gives about 45 to 52 minutes of wall time.
 
 ## Files
 
