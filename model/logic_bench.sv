@@ -61,7 +61,8 @@ module logic_lane #(
   localparam int         BITS               = 10;
   localparam int         FRAME_CYCLES       = 16;
   localparam int         REGISTER_CYCLE     = BITS;   // the code is registered entering this cycle
-  localparam int         FIRST_SAMPLE_EDGE  = 8;      // rising edges from rst_n release to the first sampling
+  localparam int         FIRST_SAMPLE_EDGE  = 9;      // rising edges from rst_n release to the first sampling
+  localparam int         FIRST_TRACK_EDGE   = 3;      // rising edge after rst_n release that starts tracking
   localparam logic [9:0] MID_CODE           = 10'd512;
   localparam logic [9:0] MID_CODE_N         = ~MID_CODE;
   localparam real        CLOCK_PERIOD_NS    = 62.5;
@@ -186,9 +187,10 @@ module logic_lane #(
   endfunction
 
   // RESET VALUES
-  function automatic void check_reset_values(string where);
-    check_value("track", model.track, 1, where);
-    check_value("lsb_rst", model.lsb_rst, 1, where);
+  // Reset holds; tracking starts on the third rising edge after the release.
+  function automatic void check_reset_values(string where, bit tracking = 1'b0);
+    check_value("track", model.track, tracking, where);
+    check_value("lsb_rst", model.lsb_rst, tracking, where);
     check_value("comp_clk", model.comp_clk, 0, where);
     check_value("valid", valid, 0, where);
     check_value("data", data, 0, where);
@@ -280,14 +282,14 @@ module logic_lane #(
     for (int edge_count = 1; edge_count < FIRST_SAMPLE_EDGE; edge_count++) begin
       @(posedge clk);
       #(SETTLE_NS);
-      check_reset_values($sformatf("rising edge %0d after release, clk high", edge_count));
+      check_reset_values($sformatf("rising edge %0d after release, clk high", edge_count), edge_count >= FIRST_TRACK_EDGE);
       @(negedge clk);
       #(SETTLE_NS);
-      check_reset_values($sformatf("rising edge %0d after release, clk low", edge_count));
+      check_reset_values($sformatf("rising edge %0d after release, clk low", edge_count), edge_count >= FIRST_TRACK_EDGE);
     end
     @(posedge clk);
     #(SETTLE_NS);
-    check_edges("from reset to the first sampling edge", 0, 0, 0);
+    check_edges("from reset to the first sampling edge", 0, 0, 1);
     previous_code = '0;
   endtask
 

@@ -113,7 +113,9 @@ module model_tb;
   always @(negedge model.track) begin
     real now_ns;
     now_ns = $realtime;
-    if (!sampled_once) begin
+    if (!rst_n) begin
+      // track falls with reset, which is no sampling edge
+    end else if (!sampled_once) begin
       sample_zero_ns = now_ns;
       sampled_once   = 1'b1;
     end else if (now_ns != sample_zero_ns + samples * FRAME_NS) begin

@@ -28,8 +28,19 @@ module sar_logic (
 
   assign rst_core_n = rst_sync[1];
 
+  // IDLE
+  // Reset leaves the converter in hold, so that the boost capacitors recharge
+  // instead of leaking through a long tracking phase. The first rising edge
+  // after the release starts the six tracking cycles of the first conversion.
+  logic idle;
+
+  always_ff @(posedge clk or negedge rst_core_n) begin
+    if (!rst_core_n) idle <= 1'b1;
+    else             idle <= 1'b0;
+  end
+
   // CYCLE COUNTER
-  // Reset leaves the converter tracking, as in cycles 10 to 15.
+  // Held at cycle 10 while idle; track rises on leaving idle, as in cycles 10 to 15.
   logic [3:0] cycle;
   logic [3:0] next_cycle;
 
@@ -37,7 +48,7 @@ module sar_logic (
 
   always_ff @(posedge clk or negedge rst_core_n) begin
     if (!rst_core_n) cycle <= DONE;
-    else             cycle <= next_cycle;
+    else if (!idle)  cycle <= next_cycle;
   end
 
   // SUCCESSIVE APPROXIMATION
@@ -53,7 +64,7 @@ module sar_logic (
       code  <= MID_CODE;
       data  <= '0;
       valid <= 1'b0;
-      track <= 1'b1;
+      track <= 1'b0;
     end else begin
       valid <= 1'b0;
       track <= next_cycle >= DONE;
