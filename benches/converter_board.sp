@@ -20,11 +20,13 @@ Rref vref_board vref_trace 25
 Lref vref_trace vref 2n
 
 * CLOCK AND RESET
-* 16 MHz from a 50 ohm source with 1 ns edges; reset released at 100 ns
+* 16 MHz from a 50 ohm source with 1 ns edges. Reset is released at 40 ns,
+* between the first two rising edges, so the first sampling edge comes at
+* 572.5 ns, the ninth rising edge.
 .param clock_period=62.5n
 Vclk clk_source 0 pulse(0 {dvdd} 10n 1n 1n {clock_period/2-1n} {clock_period})
 Rclk clk_source clk 50
-Vrst rst_source 0 pwl(0 0 100n 0 105n {dvdd})
+Vrst rst_source 0 pwl(0 0 35n 0 40n {dvdd})
 Rrst rst_source rst_n 1k
 
 * INPUT LEGS
