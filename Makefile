@@ -44,8 +44,11 @@ signoff: all
 
 check: test signoff
 
+# the four offsets side by side when run alone; signoff prints the figures and
+# the bench's log the codes
 convert: all
-	signoff sim signoff/yelcap_sar.toml convert --corner tt
+	CONVERT_JOBS=4 signoff sim signoff/yelcap_sar.toml convert --corner tt --out build/convert_tt
+	@cat build/convert_tt/spec/convert/tt/command.log
 
 # BLOCK BENCHES AT THE CROSSING CORNERS
 # outside CI; writes doc/notes/crossings.md
@@ -55,6 +58,14 @@ crossings: all
 # PARASITIC BOUNDS OF THE SPLIT DAC
 dac-rules:
 	python3 scripts/dac_sweep.py
+
+# RESOLUTION OF THE CONVERTER DECKS
+# outside CI; bisects the transitions next to levels 448 and 576 at three corners
+# under each setting and its fourfold tightening, until one setting holds them
+# within 1/32 LSB (build/resolution/results.json)
+.PHONY: resolution
+resolution: all
+	python3 scripts/resolution_study.py
 
 # DATASHEET PLOTS
 # from the last whole signoff run

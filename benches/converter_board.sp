@@ -4,6 +4,12 @@
 * transition.
 .option klu
 
+* NUMERICAL SETTINGS
+* The decks' step limit is 2 ns. chgtol 1e-15, a tenth of ngspice's default, is
+* the loosest setting that held the bisected transitions next to levels 448 and
+* 576 within 1/32 LSB of the fourfold-tightened set at the three corners.
+.option chgtol=1e-15
+
 * SUPPLIES
 * The noise sources are zero unless a bench sets their parameters.
 .param avdd_tone=0 avdd_phase=0 dvdd_square=0 dvdd_delay=0
