@@ -13,7 +13,8 @@ def main():
     deck = spicedeck.ROOT / "benches" / "convert.sp"
     decks = {f"offset{index}": spicedeck.compose(deck, {"offset_lsb": offset})
              for index, offset in enumerate(linearity.OFFSETS_LSB)}
-    logs = spicedeck.run(decks, folder)
+    # CONVERT_JOBS runs the decks side by side; inside signoff they run in turn.
+    logs = spicedeck.run(decks, folder, jobs=int(os.environ.get("CONVERT_JOBS", "1")))
 
     codes = [linearity.parse_codes(logs[name]) for name in decks]
     for offset, run in zip(linearity.OFFSETS_LSB, codes):
@@ -21,6 +22,8 @@ def main():
     result = linearity.two_point_fit(codes)
     print("mean codes: " + " ".join(f"{mean:.2f}" for mean in result["mean_codes"]))
     print("errors after the fit (LSB): " + " ".join(f"{error:+.3f}" for error in result["errors_lsb"]))
+    print("max_error_lsb is the largest error of a level's mean code after the fit; max_single_error_lsb is the "
+          "same for single conversions, so it also holds their quarter-LSB offsets and the quantisation of one code")
     for name in ("max_error_lsb", "max_single_error_lsb", "offset_lsb", "gain_error_pct"):
         print(f"{name} = {result[name]:.4f}")
 
