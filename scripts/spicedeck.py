@@ -7,8 +7,10 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+# A failed operating point falls back to a transient one and says so only in a note.
 ERROR = re.compile(r"(?m)^\s*(Error|ERROR|Fatal)\b.*|simulation\(s\) aborted|Timestep too small|"
-                   r"no such command|Unable to open input file|^\s*\S+ measurement failed|failed!")
+                   r"no such command|Unable to open input file|^\s*\S+ measurement failed|failed!|"
+                   r"(?i:transient op started|source stepping failed)")
 
 
 class SimulationError(RuntimeError):

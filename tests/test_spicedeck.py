@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import pytest
 
 import spicedeck
@@ -62,3 +64,13 @@ def test_compose_replaces_a_control_setting(tmp_path, monkeypatch):
     assert "set inputs = ( -1.2 1.2 )" in text and "set other = ( 1 )" in text
     with pytest.raises(SimulationError):
         compose(deck, settings={"missing": "( 1 )"})
+
+
+def test_a_transient_operating_point_is_an_error():
+    log = (Path(__file__).parent / "cases" / "idle_fallback.log").read_text()
+    assert spicedeck.ERROR.search(log)
+
+
+def test_gmin_stepping_that_converges_is_not_an_error():
+    log = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\ncode_0 = 5.3e+02\n"
+    assert not spicedeck.ERROR.search(log)
