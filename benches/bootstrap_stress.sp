@@ -35,6 +35,12 @@ XCload_step top_step 0 sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 * as overstress.
 .option method=gear
 
+* Peaks come from sub-nanosecond edges, so the truncation error is held tight
+* as well as the step. Tightening all three fourfold moves no printed figure by
+* more than 1.5 mV at tt, ss or ff; the step limit alone needed 1.56 ps, at
+* fifteen times the CPU time.
+.option trtol=0.25 reltol=2.5e-5
+
 .save v(dvdd)
 .save v(avdd_tone) v(vin_stress) v(top_stress) v(track_stress) v(vin_step) v(top_step) v(track_step)
 .save v(xstress.supply) v(xstep.supply)
@@ -43,7 +49,7 @@ XCload_step top_step 0 sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 
 .control
 set num_threads=1
-tran 0.1n 2.6u
+tran 0.1n 2.6u 0 25p
 
 * DEVICE STRESS
 * Terminal nets of every MOS, in the order of the devices' names: drain,
