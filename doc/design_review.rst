@@ -257,6 +257,81 @@ power and start-up) held.
      - The pass device is 6 um wide.
      - Row ``sample_switch_ron_hot_low`` (ff, AVDD 1.62 V): 243 ohm.
 
+Idle state and bench resolution
+-------------------------------
+
+The cases DR21 to DR23 were found on the converter after the model landed, by
+running its benches beyond the conditions of their rows. The plan's sections on
+idle and bench resolution were reviewed in the plan's second and third review
+rounds before this was built; the finding M4 of the second round is kept here
+with the study that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR21
+     - Reset left the converter tracking, and a tracking switch's boost
+       capacitor leaks through the devices that sit at Vgs = 0 with vin across
+       them. At ff, 125 C and AVDD 1.62 V the boosted gate reached the local
+       supply within about 50 us, and after 50 us of reset the first conversion
+       of +1.15 V read 997 against a steady 1016.
+     - major
+     - Reset and the two synchroniser cycles after its release hold: track low,
+       the DAC at the sampling code, the boost capacitors recharging. The third
+       rising edge after the release starts the six tracking cycles, so every
+       tracking phase follows a hold phase.
+     - Bench ``idle_first`` starts from the idle operating point (rst_n low,
+       clock stopped), fails on an operating point that fell back to a
+       transient, and converts +1.15 V, 0 V and -1.15 V after inputs that
+       rested elsewhere, each twice. Rows ``idle_first_code`` and
+       ``idle_first_code_hot_low`` hold the first code within 1 LSB of the
+       steady one, and six stress rows hold both sampling switches at 2.03 V in
+       that first conversion. The fault ``track_in_reset`` restores the old
+       reset and fails the hot-low row (19 LSB in a run before CI). The bench
+       ``bootstrap_long_track`` reports the boosted gate and the sampled error
+       after 100 us of tracking at every corner.
+   * - DR22
+     - The converter decks did not resolve their transitions. With ngspice's
+       default tolerances and a 2 ns step limit, a transition next to level 576
+       moved by 0.063 LSB at tt and 0.082 LSB at ss_1v62_m40 when every
+       tolerance and the step limit were tightened fourfold, and the codes of
+       two bisections were not monotonic in the input.
+     - major
+     - The converter decks run with chgtol 1e-15 from the converter board,
+       which holds every bisected transition at the three corners within one
+       bracket (1/64 LSB) of its fourfold-tightened value.
+     - ``make resolution`` and its table in ``doc/notes/converter-benches.md``,
+       which also says which bench runs which setting.
+   * - DR23
+     - The sampling switch's stress bench read its largest Vgs at ff_1v98_125
+       as 1.989 V at a 0.1 ns step and 2.005 V at 0.02 ns, and its largest Vds
+       at ss_1v62_m40 as 1.948 V against 2.013 V at 0.39 ps, so its figures
+       against 2.03 V depended on the step (finding N5 of the plan's third
+       review round).
+     - major
+     - The bench runs a 25 ps step limit with trtol 0.25 and reltol 2.5e-5,
+       whose fourfold tightening moves no printed figure by more than 1.5 mV.
+       The 1.989 V was the first delay inverter, not the pass device, which
+       peaks at 1.72 V.
+     - Rows ``sample_switch_vgs``, ``sample_switch_vgd`` and
+       ``sample_switch_vds`` at the three corners; the study in
+       ``doc/notes/converter-benches.md``.
+   * - M4
+     - Identical codes under fourfold tightening fail by chance, since a code
+       near a transition flips for any numerical shift larger than its distance
+       from it.
+     - major
+     - Convergence is judged on bisected transitions, each moving by less than
+       1/32 LSB under fourfold tightening, with the sixteen codes of each
+       bisection monotonic in the input.
+     - ``make resolution`` (DR22).
+
 Open points
 -----------
 
@@ -271,9 +346,8 @@ Open points
   settle below about 0.02 LSB as the step limit shrinks, and a comparator alone
   misread 10 mV at a 0.2 ns step limit. The benches keep the settings whose
   figures were compared (``doc/notes/comparator.md``). The converter decks'
-  2 ns limit gives the same codes as 0.25 ns at tt, and two codes of 32 a corner
-  differ at ss_1v62_m40 and ff_1v98_125, each within a quarter LSB of its
-  transition.
+  settings are judged on bisected transitions at levels 448 and 576 only
+  (DR22); other levels were not bisected.
 - The model takes the comparator's input charge from one run at +1.2 V and fills
   each leg's table from the other leg, and refers the charge to the 1.7 pF of the
   charge bench's stand-in. Both are approximations of the model, listed in

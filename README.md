@@ -94,19 +94,32 @@ Rows of the project's own are in `signoff/yelcap_sar.toml`: the DR1 excursion
 case, device stress of the sampling switch (with a full-scale step) and of the
 top_l resets, Ron (also hot at 1.62 V), droop, settling and bandwidth budgets,
 the preamplifier's input charge, over-range inputs, supply noise with mismatch
-draws at every corner, and the DNL of the transistor DAC over five mismatch
-draws. The drawn array has its own configuration, `signoff/dac_array.toml`,
+draws at every corner, the DNL of the transistor DAC over five mismatch
+draws, and the first conversion after idle (its code against a steady one, and
+the sampling switches' stress in it), also at ff, 125 C and AVDD 1.62 V after
+50 us of reset. The drawn array has its own configuration, `signoff/dac_array.toml`,
 which ends in SIGNOFF PASS: DRC and LVS clean, DNL of the extracted array
 0.014 to 0.019 LSB against the parasitic share of 0.14 LSB, and the step at every
-32nd code within 0.981 to 0.996 LSB. Four planted faults run in CI (`tests/faults/`):
+32nd code within 0.981 to 0.996 LSB. Five planted faults run in CI (`tests/faults/`):
 a comparator latch at long channel, a bottom net routed under the bridge, a bridge
-entered two units wide (it takes the model's SNDR to 38 dB) and a SAR trial bit set
-one cycle late. `signoff/pending` is empty.
+entered two units wide (it takes the model's SNDR to 38 dB), a SAR trial bit set
+one cycle late, and a reset that leaves the converter tracking. `signoff/pending` is empty.
 
 ## Setting up and running
 
-On a fresh machine of the project's kind (the EDA tools and sky130A under
-`$PDK_ROOT` come with it), as root:
+The machine must already hold ngspice 45 (with vlnggen and its d_cosim shim),
+Verilator, Yosys, OpenSTA, OpenROAD with OpenROAD-flow-scripts, Icarus Verilog,
+Magic, netgen, KLayout, the `signoff` command and the sky130A PDK. `scripts/setup.sh`
+installs make, g++ and the Python packages of `requirements.txt`, and stops if any
+tool is missing. It reads three variables from the environment:
+
+| Variable | Must point to |
+|---|---|
+| `PDK_ROOT` | the folder that holds `sky130A` |
+| `FLOW_HOME` | the `flow` folder of OpenROAD-flow-scripts (with its `Makefile`) |
+| `PYTHON_EXE` | a Python whose `klayout.db` module draws the DAC array (default `python3`) |
+
+Then, as root:
 
 ```
 bash scripts/setup.sh && make convert    # set up, then convert the eight levels at typical and print the codes
@@ -115,13 +128,17 @@ make check                               # the Python tests, then signoff run on
 
 `make` builds the logic's d_cosim library, the DAC array's GDS, and the
 real-number model and its logic bench (Verilator) in `build/`.
-`make convert` then runs the convert bench at tt through `signoff sim`; the codes of
-each offset, the mean codes and the errors after the fit are printed with the
-figures. Two longer runs stay outside CI and record their results:
+`make convert` then runs the convert bench at tt through `signoff sim`, with its
+four decks side by side (about 2 minutes on 8 cores), and prints the figures,
+then the codes of each offset, the mean codes and the errors after the fit from
+the bench's log. Three longer runs stay outside CI and record their results:
 `make dac-rules` reruns the parasitic sweeps at the three corners (about
 12 minutes) and rewrites `layout/dac_rules.toml` and its plots, and
 `make crossings` runs every block bench at the crossings of the specification's
-ranges and writes `doc/notes/crossings.md`. `make plots` redraws the datasheet's
+ranges and writes `doc/notes/crossings.md`, and `make resolution` bisects the
+converter's transitions next to levels 448 and 576 at three corners under each
+numerical setting and its fourfold tightening (about 26 minutes on 8 cores), which
+chose the converter decks' settings (`doc/notes/converter-benches.md`). `make plots` redraws the datasheet's
 curves from the last whole signoff run.
 
 ## Sign-off

@@ -23,9 +23,9 @@ comes from:
 | vinp, vinn | in | AVDD | Differential input, each 0 to 1.2 V around 0.6 V |
 | vref | in | 1.2 V | Reference; decoupled on chip by ref_decap (76 pF) |
 | clk | in | DVDD | 16 MHz conversion clock |
-| rst_n | in | DVDD | Asynchronous reset, released on the second rising edge of clk |
+| rst_n | in | DVDD | Asynchronous reset, released on the second rising edge of clk; the converter holds while it is low |
 | data9 … data0 | out | DVDD | Code of the last conversion, held until the next |
-| valid | out | DVDD | High for one clock cycle when data changes |
+| valid | out | DVDD | High for one clock cycle at the end of every conversion, whether or not the code changed |
 | avdd, avss | supply | | Analog supply, 1.62 to 1.98 V |
 | dvdd, dvss | supply | | Logic and interface supply, 1.62 to 1.98 V |
 
@@ -34,10 +34,13 @@ comes from:
 | Item | Value |
 |---|---|
 | Resolution, rate | 10 bits, 1 MS/s |
-| LSB | 2.344 mV differential |
-| Code | offset binary, 0 at -1.2 V, 1023 at +1.2 V |
+| LSB | 2.344 mV differential (nominal, VREF/512) |
+| Code | offset binary, 0 at -1.2 V, 1023 at +1.2 V nominal |
+| Full scale left by the gain error | about ±1.17 V at tt (±1.1736 V, model_sndr tt) |
+| Sampling capacitance, each side | 1.76 pF at tt, 2.03 pF at ss_1v62_m40, 1.52 pF at ff_1v98_125 (top_m by AC, model parameter runs) |
 | Input source | up to 500 ohm per leg |
 | Reference source | 1.2 V, up to 25 ohm and 2 nH |
+| Reference current | 7.2 uA mean at tt and 1 MS/s (power bench) |
 | Temperature | -40 to 125 C |
 
 ## Conversion timing
@@ -55,8 +58,42 @@ The input is tracked for six cycles (375 ns) and sampled at the rising edge of
 cycle 0, when track falls. The comparator decides while clk is low in cycles 0
 to 9 (b9 first) and each decision is taken at the next rising edge. At the rising
 edge of cycle 10 the code is registered on data and valid is high for one cycle,
-the DAC returns to mid-scale and tracking resumes. The first conversion samples
-at the eighth rising edge of clk after rst_n rises.
+the DAC returns to mid-scale and tracking resumes.
+
+## Reset and power-up
+
+While rst_n is low the converter holds: both sampling switches are open, the
+DAC sits at the sampling code and the boost capacitors are recharged from the
+switches' filtered supply. The release is synchronised on two rising edges of
+clk, and the third rising edge after rst_n rises starts the six tracking cycles,
+so the first conversion samples at the ninth rising edge and its valid pulse
+comes 16 cycles after the third. Every tracking phase is thus the six cycles
+before a conversion and follows a hold phase, however long the reset was.
+
+Every figure in this datasheet was run with a 16 MHz clock, so the longest
+tracking phase at which they hold is the 375 ns of six cycles at 16 MHz, and
+16 MHz is also the lowest clock rate they cover. The boost capacitor leaks while
+the switch tracks, and at ff_1v98_125 the leak is fast enough to matter for a
+slower clock. The bootstrap_long_track bench (schematic switch, run with
+`signoff sim` on the tree of this datasheet) tracks for 100 us and then samples:
+
+| Corner | Boosted gate at vin 1.2 V, 375 ns of tracking | 10 us | 100 us | Error of a 1.1 to 1.2 V step sampled after 100 us |
+|---|---|---|---|---|
+| tt | 2.876 V | 2.875 V | 2.865 V | -4.4 mV |
+| ss_1v62_m40 | 2.721 V | 2.720 V | 2.720 V | -2.5 mV |
+| ff_1v98_125 | 2.875 V | 2.420 V | 1.877 V | -2.3 mV |
+| ff_1v98_125, AVDD 1.62 V | 2.593 V | 2.122 V | 1.567 V | -75.0 mV |
+
+At fast and hot with AVDD 1.62 V the gate has fallen to the switch's local
+supply after 100 us and no longer follows a rising input, so the sampled value
+is 32 LSB low. Tracking phases between 375 ns and 10 us were not simulated.
+
+AVDD and DVDD may come up in either order. VREF must not rise above AVDD,
+because the n-well of lsb_reset_p sits on AVDD with its source on VREF. At
+power-up the logic's state is unknown, so rst_n must be held low until all three
+supplies are in range and clk runs. The bias starts on its own within 8.6 us of
+a 10 us AVDD ramp (bias_startup, ss_1v62_m40), so the first conversion should
+start at least 10 us after AVDD reaches 1.62 V.
 
 ## Summary
 
@@ -138,7 +175,10 @@ scripts/plot_linearity.py`.
 | ff_1v98_125 | 0.14 LSB | 0.51 LSB | -0.013 LSB | 2.57 % |
 
 Each mean code carries up to 0.21 LSB of quantization from its four offsets, so
-the smaller figures here are at the resolution of the bench.
+the smaller figures here are at the resolution of the bench. The largest
+single-code error (`max_single_error_lsb`) is the same error taken for each of
+the 32 conversions against the same line, so it also holds each conversion's
+quarter-LSB offset and the quantization of one code, and it gates nothing.
 
 ## Model against transistors
 
@@ -208,8 +248,10 @@ of the synchronised reset.
 
 ![DAC array](img/dac_array.png)
 
-Both sides of the split DAC, 118 x 78 um, drawn by `layout/dac_array.py` from
-the limits in `layout/dac_rules.toml`. Its own configuration,
+One side of the split DAC, drawn by `layout/dac_array.py` from the limits in
+`layout/dac_rules.toml`, is 118.4 x 78.3 um (9270 um²). The converter holds two,
+so the DAC takes 18 540 um² before any spacing between the sides, and the
+logic's routed core adds 63.9 x 62.6 um (4000 um²). Its own configuration,
 `signoff/dac_array.toml`, ends in SIGNOFF PASS: DRC and LVS clean, DNL of the
 extracted array 0.014 to 0.019 LSB and the step at every 32nd code within 0.981
 to 0.996 LSB. Five mismatch draws of the DAC weights bench on the extracted array

@@ -132,3 +132,118 @@ code, so the inputs lie within a quarter LSB of a transition, and the bench
 resolves the transitions to about that. The linearity figure reads 0.18 LSB at
 both corners with 0.25 ns, against 0.14 and 0.11 LSB with 2 ns, far inside the
 2 LSB limit. The CI decks keep 2 ns.
+
+## Resolution of the converter decks
+
+A code near a transition flips for any numerical shift larger than its distance
+from it, so the converter decks are judged on bisected transitions, never on
+codes. `make resolution` (`scripts/resolution_study.py`, bench `resolution` of
+`benches/resolution.toml`, deck `benches/resolution.sp`) converts one DC input a
+deck: reset in hold, six tracking cycles and ten decisions, 1.25 us. At each
+corner it first converts eight inputs a quarter LSB apart around the centres of
+codes 448 and 576 and centres a window of one LSB on the step nearest each. Then,
+for each setting, two rounds of eight decks side by side narrow each window
+eightfold a round, to 1/64 LSB, and the sixteen codes of each bisection must rise
+monotonically with the input. A setting passes when, at every corner, both of its
+transitions sit within 1/32 LSB of those of the same setting with every tolerance
+and the step limit tightened fourfold. The settings (`scripts/numerics.py`) are
+tried in turn until one passes:
+
+| Setting | Step limit, reltol, vntol, abstol, chgtol |
+|---|---|
+| ci | 2 ns, 1e-3, 1e-6, 1e-12, 1e-14 (ngspice's defaults with the 2 ns limit, which the decks ran before) |
+| chg15 | as ci, with chgtol 1e-15 |
+| ci/4, chg15/4 | every tolerance and the step limit four times tighter |
+
+We ran `make resolution` on 2026-12-22 on the schematic blocks with the
+extracted DAC. It took 26 minutes of wall time and 145 CPU-minutes on 8 cores,
+and stopped at chg15, the first setting that passed. Transitions in LSB above
+the centre of code 511.5, each the middle of its last bracket of 1/64 LSB (level
+448 sits at -63.5 and level 576 at +64.5):
+
+| Corner | Level | ci | ci/4 | Move | chg15 | chg15/4 | Move |
+|---|---|---|---|---|---|---|---|
+| tt | 448 | -63.531, not monotonic | -63.547 | +0.016 | -63.547 | -63.547 | 0 |
+| tt | 576 | +64.594 | +64.531 | +0.063 | +64.531 | +64.531 | 0 |
+| ss_1v62_m40 | 448 | -63.672 | -63.656 | -0.016 | -63.656 | -63.656 | 0 |
+| ss_1v62_m40 | 576 | +64.691, not monotonic | +64.609 | +0.082 | +64.609 | +64.609 | 0 |
+| ff_1v98_125 | 448 | -63.375 | -63.375 | 0 | -63.375 | -63.375 | 0 |
+| ff_1v98_125 | 576 | +64.359 | +64.375 | -0.016 | +64.391 | +64.391 | 0 |
+
+- ci fails. Two transitions move by 0.063 and 0.082 LSB under fourfold
+  tightening, and two bisections are not monotonic: at tt the codes of level
+  448 alternate between 446 and 447 over 0.11 LSB, and at ss_1v62_m40 those of
+  level 576 over 0.03 LSB.
+- chg15 passes. Its transitions equal those of chg15/4 to the bracket at every
+  corner, all twelve bisections are monotonic, and they equal those of ci/4
+  but for one bracket (1/64 LSB) at ff_1v98_125, level 576. Tightening the
+  charge tolerance alone does what tightening everything fourfold does.
+
+CPU time per simulated microsecond, from the same runs with eight to eleven
+ngspice processes on the 8 cores, so each figure is high by up to a third:
+
+| Setting | tt | ss_1v62_m40 | ff_1v98_125 |
+|---|---|---|---|
+| ci | 7.7 | 6.9 | 7.7 |
+| ci/4 | 14.3 | 15.6 | 15.8 |
+| chg15 | 10.2 | 13.8 | 16.2 |
+| chg15/4 | 20.4 | 30.1 | 31.4 |
+
+Every converter deck now runs chg15: `benches/converter_board.sp` sets chgtol
+1e-15, and the decks keep their 2 ns step limit (dr1_top_l its 1 ns). That covers
+convert, agreement, supply_noise with its mismatch draws, overrange, power and
+dr1_top_l through the board, and idle_first, which has a board of its own, sets
+the same chgtol in its control block. The resolution deck overrides the board in
+its control block with each setting it tries. The convert bench at tt with
+chg15 took 105 CPU-seconds a deck of 8.3 us with four decks side by side (about
+12.6 CPU-seconds per simulated microsecond), against 89 seconds alone with ci.
+
+### The agreement bench on the new setting
+
+The datasheet had explained the model's one-code differences at levels 448 and
+576 by transitions within a quarter LSB of those inputs. With chg15 the study
+places the transistor converter's transitions at tt 0.047 LSB below the centre
+of level 448 (446 to 447) and 0.031 LSB above that of level 576 (577 to 578),
+each to 1/64 LSB. The agreement bench converts both centres at offset 0, so the
+transistors read 447 and 577 there, each input less than a twentieth of an LSB
+from its transition. A model whose transition lies a twentieth of an LSB to the
+other side reads one code apart, so the explanation holds, and more tightly
+than before.
+
+### The sampling switch's stress bench
+
+The stress bench of the sampling switch (`benches/bootstrap_stress.sp`) reads
+the peak |Vgs|, |Vgd| and |Vds| of every device, 66 figures and their three
+maxima, which the sample_switch rows hold at 2.03 V. It had run gear with a
+0.1 ns step limit and ngspice's default tolerances. We judged it like the
+converter decks, asking every printed figure to move by less than 5 mV when the
+settings are tightened fourfold, and ran it through scratch copies with
+`signoff sim` on 2026-12-22. With the step limit alone:
+
+| Step limit | tt: vgs, vgd, vds max | ss_1v62_m40 | ff_1v98_125 | Largest move of any figure to the next step | CPU-s a corner |
+|---|---|---|---|---|---|
+| 0.1 ns | 1.891, 1.841, 1.891 V | 1.713, 1.802, 1.948 V | 1.990, 1.999, 1.952 V | 119 mV | 6 |
+| 25 ps | 1.894, 1.852, 1.894 V | 1.730, 1.810, 1.978 V | 2.006, 2.013, 1.955 V | 66 mV | 22 |
+| 6.25 ps | 1.894, 1.878, 1.943 V | 1.738, 1.811, 2.007 V | 2.003, 2.003, 1.955 V | 12 mV | 85 |
+| 1.5625 ps | 1.894, 1.882, 1.948 V | 1.740, 1.811, 2.013 V | 2.003, 2.003, 1.955 V | 1.2 mV | 346 to 380 |
+| 0.39 ps | 1.894, 1.882, 1.948 V | 1.740, 1.811, 2.013 V | 2.003, 2.003, 1.955 V | | 1578 to 1653 |
+
+The step limit alone passes at 1.5625 ps, at about 1100 CPU-seconds for the
+three corners. Because the peaks come from sub-nanosecond edges, we tightened
+the truncation-error control with the step instead:
+
+| Setting | Step limit, trtol, reltol | Largest move of any figure under fourfold tightening | Largest difference from 0.39 ps | CPU-s a corner |
+|---|---|---|---|---|
+| a | 0.1 ns, 1, 1e-4 | 11.2 mV (delay chain); the three maxima 4.4 mV | 5.4 mV (the maxima) | 7 to 9 |
+| a/4 | 25 ps, 0.25, 2.5e-5 | 1.45 mV | 1.8 mV | 25 to 28 |
+| a/16 | 6.25 ps, 0.0625, 6.25e-6 | | | 93 to 96 |
+
+The bench now runs a/4, the cheapest setting whose every figure passes, with
+gear integration as before. Its maxima are those of 0.39 ps within 2 mV at
+every corner. The old setting had understated them. The highest figure is now
+|Vds| of gate_cascode in the step copy at ss_1v62_m40, 2.013 V, 65 mV above its
+old reading and 17 mV below the limit. The largest |Vgs| at ff_1v98_125 is
+2.003 V, in the first delay inverter, whose gate is the buf_2 on DVDD
+overshooting 1.98 V. The pass device itself peaks at 1.72 V of |Vgs| there, so
+the 1.989 V read earlier at 0.1 ns was never the pass device.
+
