@@ -293,7 +293,7 @@ with the study that covers it.
        ``idle_first_code_hot_low`` hold the first code within 1 LSB of the
        steady one, and six stress rows hold both sampling switches at 2.03 V in
        that first conversion. The fault ``track_in_reset`` restores the old
-       reset and fails the hot-low row (19 LSB in a run before CI). The bench
+       reset and fails the hot-low row (19 LSB in the CI run of a7e27db). The bench
        ``bootstrap_long_track`` reports the boosted gate and the sampled error
        after 100 us of tracking at every corner.
    * - DR22
@@ -353,7 +353,10 @@ Open points
   charge bench's stand-in. Both are approximations of the model, listed in
   ``doc/notes/model.md``; the agreement bench reads 1 LSB, at its limit, at two
   levels whose inputs lie within a quarter LSB of a transition.
-- CI took 104.6, 89.2 and 102.0 of its 120 CPU-minutes in three runs with the
-  same figures. The supply-noise bench, nine runs of seven converter decks each, is about
-  40 % of it, so a further row on the converter would need a cheaper search for
-  the code transitions.
+- CI took 102.1 CPU-minutes and 15.8 minutes of wall time on a clean clone of
+  a7e27db, with the converter decks at chgtol 1e-15 and the idle_first bench
+  added. The idle_first bench took 5.2 CPU-minutes over its four conditions on
+  an idle machine, above the 5 minutes it was planned at. Its 50 us of reset at
+  ff, 125 C and AVDD 1.62 V cannot be shortened to 30 us, where a switch left
+  tracking in reset no longer moves the first code, and its twelve conversions
+  carry the rest.

@@ -59,15 +59,15 @@ where each comes from:
 
 | Row | Limit | Result | Corner of the worst | Bench | View |
 |---|---|---|---|---|---|
-| Linearity after a two-point fit, typical | ±1 LSB | 0.36 LSB | tt | convert | schematic |
-| Linearity after a two-point fit, every corner | ±2 LSB | 0.36 LSB | tt | convert | schematic |
-| Offset, untrimmed (reported) | none | -0.013 to -0.011 LSB | | convert | schematic |
-| Gain error, untrimmed (reported) | none | 2.12 to 2.57 % | | convert | schematic |
-| Code shift with supply noise | 1 LSB | 1 LSB | tt and ff_1v98_125 (0 at ss_1v62_m40) | supply_noise | schematic |
+| Linearity after a two-point fit, typical | ±1 LSB | 0.29 LSB | tt | convert | schematic |
+| Linearity after a two-point fit, every corner | ±2 LSB | 0.29 LSB | tt | convert | schematic |
+| Offset, untrimmed (reported) | none | -0.013 to +0.115 LSB | | convert | schematic |
+| Gain error, untrimmed (reported) | none | 2.09 to 2.57 % | | convert | schematic |
+| Code shift with supply noise | 1 LSB | 1 LSB | tt and ss_1v62_m40 (0 at ff_1v98_125) | supply_noise | schematic |
 | Comparator decision for 1 mV | 8 ns | 1.29 ns | ss_1v62_m40 | comparator | schematic |
 | Preamplifier input noise, .noise estimate at 125 C | 0.7 mV rms | 0.36 mV rms | ff_1v98_125 | preamp_noise | schematic |
-| Bias start-up after a 10 us ramp | 10 us | 8.6 us | ss_1v62_m40 | bias_startup | schematic |
-| Total power at 1 MS/s | 200 uW | 76.0 uW | tt | power | schematic, routed logic |
+| Bias start-up after a 10 us ramp | 10 us | 8.56 us | ss_1v62_m40 | bias_startup | schematic |
+| Total power at 1 MS/s | 200 uW | 75.1 uW | tt | power | schematic, routed logic |
 | DNL, five mismatch draws a corner | ±0.5 LSB | 0.30 LSB | tt | model_linearity | model |
 | INL, five mismatch draws a corner | ±1 LSB | 0.29 LSB | ff_1v98_125 | model_linearity | model |
 | INL, stretch | ±0.5 LSB | 0.29 LSB, met | ff_1v98_125 | model_linearity | model |
@@ -77,12 +77,19 @@ where each comes from:
 | Logic bench, failed checks | 0 | 0 | | logic | RTL with the model |
 | Outputs unknown after reset, Icarus | 0 | 0 | | logic | RTL |
 | Worst setup slack, slow and fast, 5 % derate | 0 | 5.05 ns | fast | flow | routed |
-| Worst hold slack, slow and fast, 5 % derate | 0 | 0.095 ns | fast | flow | routed |
+| Worst hold slack, slow and fast, 5 % derate | 0 | 0.101 ns | fast | flow | routed |
 | Routing and antenna violations | 0 | 0 | | flow | routed |
+| First conversion after idle against a steady one (own row) | 1 LSB | 1 LSB | ff_1v98_125 (0 at tt and ss_1v62_m40) | idle_first | schematic |
+| The same at ff, 125 C, AVDD 1.62 V, after 50 us of reset (own row) | 1 LSB | 1 LSB | ff_1v98_125 | idle_first | schematic |
 
 The linearity figure is the largest error of the mean code of each of eight DC
 levels, each converted at four offsets a quarter LSB apart, which leaves up to
-0.21 LSB of quantization in each mean. The supply-noise inputs sit within 3/32 LSB
+0.21 LSB of quantization in each mean. Every converter deck runs with chgtol
+1e-15, the setting that `make resolution` found to hold its transitions within
+1/64 LSB (`doc/notes/converter-benches.md`); under ngspice's default chgtol, as
+before, linearity had read 0.36 LSB at tt. The one-LSB differences of the first
+conversion after idle are at the 0 V input, which sits on the transition
+between codes 511 and 512. The supply-noise inputs sit within 3/32 LSB
 of a code transition, so a one-code shift, at the limit, is the expected reading.
 The logic's share of the power is OpenSTA's figure on the routed netlist of the
 flow with its SPEF, at the typical Liberty, with the activity of eight whole
@@ -152,18 +159,20 @@ configurations now end in SIGNOFF PASS.
 
 CI (`.ci/run`) installs the system and Python packages, builds the logic library,
 the DAC array's GDS and the model, runs `make check` and prints `signoff/pending`.
-Its last whole run, `time bash .ci/run` on a fresh clone beside `../shared`, with
-an empty HOME and CI=true on an 8-core machine, took 16.0 minutes of wall time
-(961 s by its own count) and 102.0 minutes of CPU time (101.0 user and 1.0
-system, all processes). Two earlier runs of the same benches, with the same
-figures, took 104.6 and 89.2 CPU-minutes, so the CPU time of a run varies by about
-15 % from one run to the next. In the last run the spec rows of `signoff run
-signoff/yelcap_sar.toml` took 806 s of wall time, its four faults 91 s and
-`signoff run signoff/dac_array.toml` about 40 s. Most of the CPU time goes to the
-converter transients (supply_noise with its mismatch draws, about 40 % of the
-whole, then convert, agreement, overrange, dr1_top_l and power) and to the fifteen
-model_linearity runs, each of which simulates its own block decks. On a
-2-core machine the same CPU time gives about 45 to 52 minutes of wall time.
+Its last whole run, `time bash .ci/run` on a fresh clone of commit a7e27db
+beside `../shared`, with an empty HOME and CI=true on an 8-core machine, took
+15.8 minutes of wall time (948 s by its own count) and 102.1 minutes of CPU time
+(100.7 user and 1.4 system, all processes). Runs of the same benches have varied
+by about 15 % in CPU time. In that run the spec rows of `signoff run
+signoff/yelcap_sar.toml` took 766 s of wall time, its four faults 134 s and
+`signoff run signoff/dac_array.toml` about 20 s. Most of the CPU time goes to the
+converter transients (supply_noise with its mismatch draws, then convert,
+idle_first, agreement, overrange, dr1_top_l and power) and to the fifteen
+model_linearity runs, each of which simulates its own block decks. The
+idle_first bench alone took 5.2 CPU-minutes over its four conditions on an
+otherwise idle machine. On a 2-core machine the same CPU time gives about 50 to
+60 minutes of wall time. The commits after a7e27db change only documents and
+the linearity plot, which was drawn from that run.
 
 ## Files
 

@@ -99,18 +99,19 @@ start at least 10 us after AVDD reaches 1.62 V.
 
 | Figure | Limit | Result | Worst corner | View |
 |---|---|---|---|---|
-| Linearity after a two-point fit, typical | ±1 LSB | 0.36 LSB | tt | schematic |
-| Linearity after a two-point fit, every corner | ±2 LSB | 0.36 LSB | tt | schematic |
-| Code shift with supply noise | 1 LSB | 1 LSB, inputs within 3/32 LSB of a transition | tt, ff_1v98_125 | schematic |
+| Linearity after a two-point fit, typical | ±1 LSB | 0.29 LSB | tt | schematic |
+| Linearity after a two-point fit, every corner | ±2 LSB | 0.29 LSB | tt | schematic |
+| Code shift with supply noise | 1 LSB | 1 LSB, inputs within 3/32 LSB of a transition | tt, ss_1v62_m40 | schematic |
 | Comparator decision for 1 mV | 8 ns | 1.29 ns | ss_1v62_m40 | schematic |
 | Preamplifier input noise, .noise estimate at 125 C | 0.7 mV rms | 0.36 mV rms | ff_1v98_125 | schematic |
 | DNL, five mismatch draws a corner | ±0.5 LSB | 0.30 LSB | tt | model |
 | INL, five mismatch draws a corner | ±1 LSB (±0.5 stretch) | 0.29 LSB | ff_1v98_125 | model |
 | SNDR, 497.8 kHz tone 0.5 dB below full scale | 56 dB (58 stretch) | 60.3 dB | ff_1v98_125 | model |
 | Model against transistors, eight levels | 1 LSB | 1 LSB | tt | model, schematic |
-| Total power at 1 MS/s | 200 uW | 76.0 uW | tt | schematic, routed logic |
-| Offset, untrimmed (reported) | none | -0.013 to -0.011 LSB | | schematic |
-| Gain error, untrimmed (reported) | none | 2.12 to 2.57 % | | schematic |
+| Total power at 1 MS/s | 200 uW | 75.1 uW | tt | schematic, routed logic |
+| Offset, untrimmed (reported) | none | -0.013 to +0.115 LSB | | schematic |
+| Gain error, untrimmed (reported) | none | 2.09 to 2.57 % | | schematic |
+| First conversion after idle against a steady one | 1 LSB (own row) | 1 LSB, at 0 V | ff_1v98_125 | schematic |
 
 ## Transfer, DNL and INL (model)
 
@@ -170,8 +171,8 @@ scripts/plot_linearity.py`.
 
 | Corner | Largest error of a mean code | Largest single-code error | Offset | Gain error |
 |---|---|---|---|---|
-| tt | 0.36 LSB | 0.73 LSB | -0.011 LSB | 2.23 % |
-| ss_1v62_m40 | 0.11 LSB | 0.48 LSB | -0.011 LSB | 2.12 % |
+| tt | 0.29 LSB | 0.66 LSB | +0.114 LSB | 2.26 % |
+| ss_1v62_m40 | 0.18 LSB | 0.56 LSB | +0.115 LSB | 2.09 % |
 | ff_1v98_125 | 0.14 LSB | 0.51 LSB | -0.013 LSB | 2.57 % |
 
 Each mean code carries up to 0.21 LSB of quantization from its four offsets, so
@@ -188,14 +189,18 @@ block runs at tt.
 
 | Level (code centre) | 64 | 192 | 320 | 448 | 576 | 704 | 832 | 960 |
 |---|---|---|---|---|---|---|---|---|
-| Transistors | 54 | 185 | 316 | 446 | 577 | 708 | 839 | 970 |
+| Transistors | 54 | 185 | 316 | 447 | 577 | 708 | 839 | 970 |
 | Model | 54 | 185 | 316 | 447 | 578 | 708 | 839 | 970 |
 
-The two differences of one code sit at levels 448 and 576. The convert bench
-reads level 448 as 446 at -3/8 LSB and 447 at -1/8 LSB, so both converters place
-that input within a quarter LSB of a transition. The gain of the two agrees to
-about 0.1 %: the full scale of the model is ±1.1736 V at tt, and the convert
-bench's gain error of 2.23 % gives ±1.1738 V.
+The one difference of one code sits at level 576. `make resolution` places the
+transistors' transition from 577 to 578 at tt 0.031 LSB above that level's
+centre, and the one from 446 to 447 0.047 LSB below the centre of level 448,
+each to 1/64 LSB on the converter decks' settings. Both inputs lie within a
+twentieth of an LSB of a transition, so a model whose transition sits that little
+to the other side reads one code apart. Before the decks ran chgtol 1e-15, the
+transistors read level 448 as 446 and both levels differed. The gain of the two
+agrees to about 0.1 %: the full scale of the model is ±1.1736 V at tt, and the
+convert bench's gain error of 2.26 % gives ±1.1735 V.
 
 ## Comparator
 
@@ -210,9 +215,32 @@ bench's gain error of 2.23 % gives ±1.1738 V.
 The supply_noise bench converts three DC inputs, each placed within 3/32 LSB of a
 code transition by a quiet search, with 50 mV peak at 1 MHz on AVDD and a 100 mV
 square wave at 8 MHz with 2 ns edges on DVDD, at two phases. The largest code
-shift is 1 LSB at tt and ff_1v98_125 and 0 at ss_1v62_m40, and 1 LSB or less in
+shift is 1 LSB at tt and ss_1v62_m40 and 0 at ff_1v98_125, and 1 LSB or less in
 each of two mismatch draws at every corner. Because the inputs sit beside
 transitions, a shift of one code is the expected reading.
+
+## First conversion after idle (schematic)
+
+The idle_first bench starts the converter from its operating point with rst_n
+low and the clock stopped, the state that a long reset ends in, with each input
+resting at another level. It releases reset, converts the input twice and
+compares the first code with the second. At ff_1v98_125 with AVDD 1.62 V the
++1.15 V conversion follows 50 us of the logic's reset state, so that a switch
+left tracking in reset would leak its boost.
+
+| Corner | +1.15 V, first and steady | 0 V | -1.15 V |
+|---|---|---|---|
+| tt | 1013, 1013 | 512, 512 | 10, 10 |
+| ss_1v62_m40 | 1012, 1012 | 512, 512 | 11, 11 |
+| ff_1v98_125 | 1015, 1015 | 512, 511 | 8, 8 |
+| ff_1v98_125, AVDD 1.62 V, 50 us of reset before +1.15 V | 1015, 1015 | 512, 511 | 8, 8 |
+
+The 0 V input sits on the transition between codes 511 and 512, so a one-code
+difference there is the expected reading. The largest Vgs, Vgd and Vds of both
+sampling switches in that first conversion read 2.025, 2.024 and 1.999 V at
+worst, at the converter decks' 2 ns step limit, which does not resolve the
+peaks of fast edges, so they are reported only. The switch's stress rows come
+from bootstrap_stress, which resolves them.
 
 ## Power at tt and 1 MS/s
 
@@ -221,8 +249,8 @@ transitions, a shift of one code is the expected reading.
 | AVDD (sampling switches, comparator, bias) | 16.8 uW | schematic |
 | VREF (DAC switching, from the 1.2 V source) | 8.6 uW | schematic |
 | DVDD (kit interface cells) | 2.8 uW | schematic |
-| SAR logic | 47.8 uW | routed |
-| Total | 76.0 uW | |
+| SAR logic | 46.9 uW | routed |
+| Total | 75.1 uW | |
 
 The supplies are averaged over two whole conversions of the power bench. The logic
 runs in d_cosim and draws no current there, so its share is OpenSTA's figure on
@@ -235,7 +263,7 @@ netlist.
 | Figure | Limit | Result |
 |---|---|---|
 | Worst setup slack, slow and fast corners, 5 % derate | 0 | 5.05 ns (fast) |
-| Worst hold slack, slow and fast corners, 5 % derate | 0 | 0.095 ns (fast) |
+| Worst hold slack, slow and fast corners, 5 % derate | 0 | 0.101 ns (fast) |
 | Routing, antenna, slew, capacitance and fanout violations | 0 | 0 |
 | Self-checking bench around the model, failed checks | 0 | 0 of 168476 |
 | Outputs unknown after reset (Icarus) | 0 | 0 |
