@@ -88,9 +88,10 @@ At fast and hot with AVDD 1.62 V the gate has fallen to the switch's local
 supply after 100 us and no longer follows a rising input, so the sampled value
 is 32 LSB low. Tracking phases between 375 ns and 10 us were not simulated.
 
-AVDD and DVDD may come up in either order. VREF must not rise above AVDD,
-because the n-well of lsb_reset_p sits on AVDD with its source on VREF. At
-power-up the logic's state is unknown, so rst_n must be held low until all three
+VREF must not rise above AVDD, because the n-well of lsb_reset_p sits on AVDD
+with its source on VREF, so AVDD must come up before VREF. The order of AVDD
+and DVDD at power-up has not been simulated.
+At power-up the logic's state is unknown, so rst_n must be held low until all three
 supplies are in range and clk runs. The bias starts on its own within 8.6 us of
 a 10 us AVDD ramp (bias_startup, ss_1v62_m40), so the first conversion should
 start at least 10 us after AVDD reaches 1.62 V.
