@@ -155,8 +155,8 @@ tried in turn until one passes:
 | chg15 | as ci, with chgtol 1e-15 |
 | ci/4, chg15/4 | every tolerance and the step limit four times tighter |
 
-We ran `make resolution` on 2026-12-22 on the schematic blocks with the
-extracted DAC. It took 26 minutes of wall time and 145 CPU-minutes on 8 cores,
+We ran `make resolution` on 2026-12-22, on the tree of commit d81830b, with the
+schematic blocks and the extracted DAC. It took 26 minutes of wall time and 145 CPU-minutes on 8 cores,
 and stopped at chg15, the first setting that passed. Transitions in LSB above
 the centre of code 511.5, each the middle of its last bracket of 1/64 LSB (level
 448 sits at -63.5 and level 576 at +64.5):
