@@ -5,6 +5,7 @@ yelcap_sar first conversion after idle, and a steady conversion of the same inpu
 
 * The board of the converter benches, except for its clock and reset.
 .option klu
+.option chgtol=1e-15
 
 * SUPPLIES
 Vavdd avdd 0 {vdd}
@@ -66,17 +67,9 @@ save v(xadc.xsample_p.track_delayed) v(xadc.xsample_p.track_delayed2) v(xadc.xsa
 save v(xadc.xsample_n.supply) v(xadc.xsample_n.boost_bottom) v(xadc.xsample_n.boost_top) v(xadc.xsample_n.gate) v(xadc.xsample_n.gate_control) v(xadc.xsample_n.gate_reset)
 save v(xadc.xsample_n.track_delayed) v(xadc.xsample_n.track_delayed2) v(xadc.xsample_n.track_delayed3) v(xadc.xsample_n.trackb) v(xadc.xsample_n.trackb_late)
 
-* NUMERICAL SETTINGS
-* Those of the converter board
 set num_threads=1
 set tran_end = 2.25u
-set tran_step = 2n
-set tran_reltol = 1e-3
-set tran_vntol = 1e-6
-set tran_abstol = 1e-12
-set tran_chgtol = 1e-15
-option reltol=$tran_reltol vntol=$tran_vntol abstol=$tran_abstol chgtol=$tran_chgtol
-tran 0.5n $tran_end 0 $tran_step
+tran 0.5n $tran_end 0 2n
 
 * STATE AT THE END OF IDLE
 meas tran idle_track_v find v(xadc.track_a) at=0

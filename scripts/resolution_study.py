@@ -184,7 +184,10 @@ def one_corner(corner, names):
     text = "\n".join(path.read_text() for path in logs) or output
     if done.returncode != 0:
         raise StudyError(f"{corner}: signoff sim failed; see {folder / 'signoff.out'}")
-    return parse_results(text)
+    results = parse_results(text)
+    if set(results) != set(names):
+        raise StudyError(f"{corner}: results for {sorted(results)}, expected {sorted(names)}; see {folder}")
+    return results
 
 
 def drive(arguments):
