@@ -293,7 +293,7 @@ with the study that covers it.
        ``idle_first_code_hot_low`` hold the first code within 1 LSB of the
        steady one, and six stress rows hold both sampling switches at 2.03 V in
        that first conversion. The fault ``track_in_reset`` restores the old
-       reset and fails the hot-low row (19 LSB in the CI run of a7e27db). The bench
+       reset and fails the hot-low row (19 LSB in the CI runs of a7e27db and f3241a8). The bench
        ``bootstrap_long_track`` reports the boosted gate and the sampled error
        after 100 us of tracking at every corner.
    * - DR22
@@ -353,8 +353,8 @@ Open points
   charge bench's stand-in. Both are approximations of the model, listed in
   ``doc/notes/model.md``; the agreement bench reads 1 LSB, at its limit, at two
   levels whose inputs lie within a quarter LSB of a transition.
-- CI took 102.1 CPU-minutes and 15.8 minutes of wall time on a clean clone of
-  a7e27db, with the converter decks at chgtol 1e-15 and the idle_first bench
+- CI took 101.9 CPU-minutes and 16.1 minutes of wall time on a clean clone of
+  f3241a8, with the converter decks at chgtol 1e-15 and the idle_first bench
   added. The idle_first bench took 5.2 CPU-minutes over its four conditions on
   an idle machine, above the 5 minutes it was planned at. Its 50 us of reset at
   ff, 125 C and AVDD 1.62 V cannot be shortened to 30 us, where a switch left

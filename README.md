@@ -159,20 +159,21 @@ configurations now end in SIGNOFF PASS.
 
 CI (`.ci/run`) installs the system and Python packages, builds the logic library,
 the DAC array's GDS and the model, runs `make check` and prints `signoff/pending`.
-Its last whole run, `time bash .ci/run` on a fresh clone of commit a7e27db
+Its last whole run, `time bash .ci/run` on a fresh clone of commit f3241a8
 beside `../shared`, with an empty HOME and CI=true on an 8-core machine, took
-15.8 minutes of wall time (948 s by its own count) and 102.1 minutes of CPU time
-(100.7 user and 1.4 system, all processes). Runs of the same benches have varied
-by about 15 % in CPU time. In that run the spec rows of `signoff run
-signoff/yelcap_sar.toml` took 766 s of wall time, its four faults 134 s and
+16.1 minutes of wall time (966 s by its own count) and 101.9 minutes of CPU time
+(100.5 user and 1.4 system, all processes). Every figure equals that of the
+earlier run on a7e27db (15.8 minutes, 102.1 CPU-minutes), whose idle deck set
+the same tolerances through its control block. Runs of the same benches have
+varied by about 15 % in CPU time. In the last run the spec rows of `signoff run
+signoff/yelcap_sar.toml` took 785 s of wall time, its four faults 136 s and
 `signoff run signoff/dac_array.toml` about 20 s. Most of the CPU time goes to the
 converter transients (supply_noise with its mismatch draws, then convert,
 idle_first, agreement, overrange, dr1_top_l and power) and to the fifteen
 model_linearity runs, each of which simulates its own block decks. The
 idle_first bench alone took 5.2 CPU-minutes over its four conditions on an
 otherwise idle machine. On a 2-core machine the same CPU time gives about 50 to
-60 minutes of wall time. The commits after a7e27db change only documents and
-the linearity plot, which was drawn from that run.
+60 minutes of wall time. The commit after f3241a8 changes only documents.
 
 ## Files
 

@@ -29,7 +29,7 @@ left the switches tracking would not show from there. The +1.15 V deck at ff,
 loads its reset state, stops the clock for 50 us and only then releases reset.
 
 The fault `tests/faults/track_in_reset.patch` restores the old reset. It read
-19 LSB on the hot-low row in the CI run of a7e27db. With the stop shortened to
+19 LSB on the hot-low row in the CI runs of a7e27db and f3241a8. With the stop shortened to
 30 us, the same fault read 1 LSB (1016 against 1015) and passed, so 50 us stays.
 
 The bench took 5.2 CPU-minutes over its four conditions (tt, ss_1v62_m40,
