@@ -67,6 +67,23 @@ dac-rules:
 resolution: all
 	python3 scripts/resolution_study.py
 
+# SUPPLY-NOISE SHIFTS
+# outside CI; bisects the transitions beside the supply-noise inputs, quiet and in
+# eight noise conditions, to 1/16 LSB at three corners side by side, and writes the
+# note on supply-noise shifts (build/supply_noise_shifts/CORNER)
+SHIFT_CORNERS ?= tt ss_1v62_m40 ff_1v98_125
+.PHONY: supply-noise-shifts
+supply-noise-shifts: all
+	printf '%s\n' $(SHIFT_CORNERS) | xargs -P 3 -I{} python3 scripts/supply_noise_shifts.py --corner {}
+
+# SUPPLY-NOISE MARGIN
+# outside CI; the half-LSB rows of benches/noise_margin.toml at three corners side
+# by side, each with its two mismatch draws (build/noise_margin/CORNER)
+.PHONY: noise-margin
+noise-margin: all
+	mkdir -p build/noise_margin
+	printf '%s\n' $(SHIFT_CORNERS) | xargs -P 3 -I{} sh -c 'signoff sim benches/noise_margin.toml supply_noise_half --corner {} --out build/noise_margin/{} > build/noise_margin/{}.log 2>&1; status=$$?; cat build/noise_margin/{}.log; exit $$status'
+
 # DATASHEET PLOTS
 # from the last whole signoff run
 plots:
