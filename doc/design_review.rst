@@ -263,8 +263,8 @@ Idle state and bench resolution
 The cases DR21 to DR23 were found on the converter after the model landed, by
 running its benches beyond the conditions of their rows. The plan's sections on
 idle and bench resolution were reviewed in the plan's second and third review
-rounds before this was built; the finding M4 of the second round is kept here
-with the study that covers it.
+rounds before this was built; the findings M3 and M4 of the second round are
+kept here with the runs that cover them.
 
 .. list-table::
    :header-rows: 1
@@ -322,6 +322,23 @@ with the study that covers it.
      - Rows ``sample_switch_vgs``, ``sample_switch_vgd`` and
        ``sample_switch_vds`` at the three corners; the study in
        ``doc/notes/converter-benches.md``.
+   * - M3
+     - The benches that resolve an eighth of an LSB would cost about 310
+       CPU-minutes at the settings of the time, three times the whole CI.
+     - major
+     - The bisected supply-noise shifts (``make supply-noise-shifts``) and the
+       resolution study (``make resolution``) run outside CI and are recorded.
+       The supply-noise shift is checked by converting each noise condition at
+       each quiet transition +/- 0.5 LSB (the supply-noise bench with
+       ``--half-lsb``), but at chgtol 1e-15 that costs about 44 CPU-minutes,
+       which with the linearity rows with noise (about 20, in CI) would take CI
+       to about 165 of its 150. Its rows run by ``make noise-margin`` and stay
+       open in ``signoff/pending``. The first conversion after idle starts
+       from the idle operating point (DR21).
+     - The section "CPU time of the supply-noise rows" of the note on the
+       converter benches, with the three attempts at a cheaper conversion;
+       ``make noise-margin`` on d6e74c5 (no code moved at any corner or draw);
+       ``time bash .ci/run`` on a clean clone, recorded in the README.
    * - M4
      - Identical codes under fourfold tightening fail by chance, since a code
        near a transition flips for any numerical shift larger than its distance

@@ -247,3 +247,47 @@ old reading and 17 mV below the limit. The largest |Vgs| at ff_1v98_125 is
 overshooting 1.98 V. The pass device itself peaks at 1.72 V of |Vgs| there, so
 the 1.989 V read earlier at 0.1 ns was never the pass device.
 
+
+## CPU time of the supply-noise rows
+
+The supply-noise bench in CI runs nine times (three corners, each without
+mismatch and with two draws). Each run bisects its three transitions in five
+quiet decks and converts its inputs in two noisy decks: 21 conversions, 22.75 us
+of transient. `signoff sim signoff/yelcap_sar.toml supply_noise` at the three
+corners side by side (nine runs on 8 cores, 2026-12-22, revision 417fdc7) took
+790, 818 and 796 CPU-seconds a corner, 40 CPU-minutes in all, about 11.7
+CPU-seconds per simulated microsecond.
+
+The half-LSB rows add, at each corner, one deck of six conversions (6.25 us)
+for each of the eight noise conditions without mismatch, and two such decks to
+each draw: 150 us and 75 us of transient, about 44 CPU-minutes at the same
+rate. The convert bench with supply noise adds four decks of 8.3 us at each
+corner, about 20 CPU-minutes. The last CI run took 101.9 CPU-minutes, so both
+would take CI to about 165 against its budget of 150. The half-LSB rows alone
+would take it to about 146, and a fault aimed at them reruns the bench at the
+three corners without mismatch, about 43 CPU-minutes more.
+
+Three ways to make the half-LSB conversions cheaper were tried or costed:
+
+1. The integration and step control. On a 1.3 us slice of the quiet
+   supply-noise deck at tt, four copies side by side, trapezoidal integration
+   (the decks' setting) took 14.3 CPU-seconds, gear 20.7, gear with maxord=2
+   16.1, and `bypass=1` 42.1 (four times the time points, a third of them
+   rejected). Together with the step limits and trtol of "Cost of a converter
+   transient" and the gear and reltol runs of "CI past its CPU budget", no
+   setting was cheaper than the one that "Resolution of the converter decks"
+   chose.
+2. Fewer transients. A deck holds one condition's six conversions after 0.25 us
+   of reset and tracking, 4 % of its length, which is all that sharing a
+   transient between conditions could save.
+3. Fewer conversions. The quiet search is already shared with the
+   specification's row, and each draw runs only the two worst conditions. One
+   condition a draw would save about 7 CPU-minutes, which still leaves CI at
+   about 139 CPU-minutes with the half-LSB rows and without their fault or the
+   linearity rows with noise.
+
+The linearity rows with supply noise (`convert_noise`) therefore run in CI, and
+the half-LSB rows run outside it, in `benches/noise_margin.toml`, by `make
+noise-margin`; `signoff/pending` keeps them open. `make supply-noise-shifts`
+(about 33 minutes of wall time on 8 cores, nine decks side by side) bisects the
+shifts themselves (the note "Supply-noise shifts").
