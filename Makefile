@@ -84,6 +84,13 @@ noise-margin: all
 	mkdir -p build/noise_margin
 	printf '%s\n' $(SHIFT_CORNERS) | xargs -P 3 -I{} sh -c 'signoff sim benches/noise_margin.toml supply_noise_half --corner {} --out build/noise_margin/{} > build/noise_margin/{}.log 2>&1; status=$$?; cat build/noise_margin/{}.log; exit $$status'
 
+# every row and fault of benches/noise_margin.toml, those of the main configuration
+# with them: the faults check takes its clean figures from the spec check of the
+# same run
+.PHONY: noise-margin-signoff
+noise-margin-signoff: all
+	signoff run benches/noise_margin.toml
+
 # DATASHEET PLOTS
 # from the last whole signoff run
 plots:

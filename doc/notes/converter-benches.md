@@ -291,3 +291,27 @@ the half-LSB rows run outside it, in `benches/noise_margin.toml`, by `make
 noise-margin`; `signoff/pending` keeps them open. `make supply-noise-shifts`
 (about 33 minutes of wall time on 8 cores, nine decks side by side) bisects the
 shifts themselves (the note "Supply-noise shifts").
+
+## A slip between the two supply-noise limits
+
+A fault for the half-LSB row must move a transition by more than half an LSB
+under supply noise while the specification's row, which reads whole codes beside
+each transition, still passes. We tried four slips on patched copies of the tree
+at d6e74c5 with `signoff sim benches/noise_margin.toml supply_noise_half --corner
+tt --samples 0` (2026-12-22, nominal draw):
+
+| Slip | Quiet transitions (LSB from the code centres) | supply_noise, whole codes | half_lsb_moves |
+|---|---|---|---|
+| none (make noise-margin) | +0.797, +0.516, +0.141 | 1 | 0 |
+| top_m_p's 30 um of met4 over the DVDD rail: 3 fF to DVDD for 3 fF to AVSS | +0.797, +0.516, +0.141 | 1 | 0 |
+| the same over 150 um: 15 fF to DVDD | +0.234, +0.516, +0.703 | 1 | 0 |
+| the preamplifier's clamp drive (both inverters) on DVDD and DVSS | +0.797, +0.516, +0.141 | 1 | 0 |
+| top_m_p 150 um along the AVDD strap: 15 fF to AVDD | +0.234, +0.516, +0.703 | 0 | 1: 89 to 90 moved down in tone270_comparator |
+
+The DVDD square wave moved no code half an LSB from a transition even through 15
+fF onto one top plate; why was not isolated. The AVDD tone through the same 15 fF
+did, in one of the eight conditions, while the specification's row read no shift.
+That slip is the fault `top_m_along_avdd` of `benches/noise_margin.toml`. It is
+aimed at the half-LSB row, which runs outside CI, and signoff's faults check has
+not run it: with `--only faults` that check first reruns every row of the
+configuration one at a time for its clean figures, and we stopped it.
