@@ -64,6 +64,8 @@ where each comes from:
 | Offset, untrimmed (reported) | none | -0.013 to +0.115 LSB | | convert | schematic |
 | Gain error, untrimmed (reported) | none | 2.09 to 2.57 % | | convert | schematic |
 | Code shift with supply noise | 1 LSB | 1 LSB | tt and ss_1v62_m40 (0 at ff_1v98_125) | supply_noise | schematic |
+| Linearity with both supplies noisy, typical (own row) | ±1 LSB | 0.11 LSB | tt | convert_noise | schematic |
+| Linearity with both supplies noisy, every corner (own row) | ±2 LSB | 0.25 LSB | ff_1v98_125 | convert_noise | schematic |
 | Comparator decision for 1 mV | 8 ns | 1.29 ns | ss_1v62_m40 | comparator | schematic |
 | Preamplifier input noise, .noise estimate at 125 C | 0.7 mV rms | 0.36 mV rms | ff_1v98_125 | preamp_noise | schematic |
 | Bias start-up after a 10 us ramp | 10 us | 8.56 us | ss_1v62_m40 | bias_startup | schematic |
@@ -91,6 +93,13 @@ before, linearity had read 0.36 LSB at tt. The one-LSB differences of the first
 conversion after idle are at the 0 V input, which sits on the transition
 between codes 511 and 512. The supply-noise inputs sit within 3/32 LSB
 of a code transition, so a one-code shift, at the limit, is the expected reading.
+`make supply-noise-shifts` resolves the shift itself: bisected to 1/16 LSB at six
+transitions in eight noise conditions (the AVDD tone at four phases of the
+sampling edge, the DVDD edges on the comparator's or the DAC's clock edges), no
+transition moved by more than 3/32 LSB at any corner (run on 417fdc7 with the
+bench's changes, schematic with the extracted DAC). The linearity rows with
+noise run the convert bench with both disturbances at each corner's worst
+condition from that run.
 The logic's share of the power is OpenSTA's figure on the routed netlist of the
 flow with its SPEF, at the typical Liberty, with the activity of eight whole
 conversions at 1 MS/s from a gate-level run; the logic draws no current in the
@@ -102,15 +111,24 @@ case, device stress of the sampling switch (with a full-scale step) and of the
 top_l resets, Ron (also hot at 1.62 V), droop, settling and bandwidth budgets,
 the preamplifier's input charge, over-range inputs, supply noise with mismatch
 draws at every corner, the DNL of the transistor DAC over five mismatch
-draws, and the first conversion after idle (its code against a steady one, and
+draws, the first conversion after idle (its code against a steady one, and
 the sampling switches' stress in it), also at ff, 125 C and AVDD 1.62 V after
-50 us of reset. The drawn array has its own configuration, `signoff/dac_array.toml`,
+50 us of reset, and linearity with both supplies noisy at every corner. The drawn array has its own configuration, `signoff/dac_array.toml`,
 which ends in SIGNOFF PASS: DRC and LVS clean, DNL of the extracted array
 0.014 to 0.019 LSB against the parasitic share of 0.14 LSB, and the step at every
 32nd code within 0.981 to 0.996 LSB. Five planted faults run in CI (`tests/faults/`):
 a comparator latch at long channel, a bottom net routed under the bridge, a bridge
 entered two units wide (it takes the model's SNDR to 38 dB), a SAR trial bit set
-one cycle late, and a reset that leaves the converter tracking. `signoff/pending` is empty.
+one cycle late, and a reset that leaves the converter tracking.
+
+Open items (`signoff/pending`): the half-LSB supply-noise rows, which convert
+each supply-noise transition 0.5 LSB below and above it in all eight noise
+conditions without mismatch and in the two worst with each mismatch draw, cost
+about 44 CPU-minutes and run outside CI (`benches/noise_margin.toml`, `make
+noise-margin`). On d6e74c5 they moved no code at any corner or draw. Their
+fault, top_m_p drawn along the AVDD strap, moved one code at tt on a patched
+copy while the specification's supply-noise row read 0, but signoff's faults
+check has not run it.
 
 ## Setting up and running
 
@@ -145,7 +163,12 @@ the bench's log. Three longer runs stay outside CI and record their results:
 ranges and writes `doc/notes/crossings.md`, and `make resolution` bisects the
 converter's transitions next to levels 448 and 576 at three corners under each
 numerical setting and its fourfold tightening (about 26 minutes on 8 cores), which
-chose the converter decks' settings (`doc/notes/converter-benches.md`). `make plots` redraws the datasheet's
+chose the converter decks' settings (`doc/notes/converter-benches.md`).
+`make supply-noise-shifts` bisects the supply-noise shifts at the three corners
+(about 33 minutes on 8 cores) and writes `doc/notes/supply-noise-shifts.md`;
+`make noise-margin` runs the half-LSB rows at the three corners with their
+draws (about 17 minutes), and `make noise-margin-signoff` runs every row and
+fault of both configurations, that fault too (not run yet). `make plots` redraws the datasheet's
 curves from the last whole signoff run.
 
 ## Sign-off
@@ -159,21 +182,23 @@ configurations now end in SIGNOFF PASS.
 
 CI (`.ci/run`) installs the system and Python packages, builds the logic library,
 the DAC array's GDS and the model, runs `make check` and prints `signoff/pending`.
-Its last whole run, `time bash .ci/run` on a fresh clone of commit f3241a8
+Its last whole run, `time bash .ci/run` on a fresh clone of commit 7b958de
 beside `../shared`, with an empty HOME and CI=true on an 8-core machine, took
-16.1 minutes of wall time (966 s by its own count) and 101.9 minutes of CPU time
-(100.5 user and 1.4 system, all processes). Every figure equals that of the
-earlier run on a7e27db (15.8 minutes, 102.1 CPU-minutes), whose idle deck set
-the same tolerances through its control block. Runs of the same benches have
-varied by about 15 % in CPU time. In the last run the spec rows of `signoff run
-signoff/yelcap_sar.toml` took 785 s of wall time, its four faults 136 s and
-`signoff run signoff/dac_array.toml` about 20 s. Most of the CPU time goes to the
-converter transients (supply_noise with its mismatch draws, then convert,
-idle_first, agreement, overrange, dr1_top_l and power) and to the fifteen
+21.3 minutes of wall time (1275 s by its own count) and 127.9 minutes of CPU
+time (126.4 user and 1.4 system, all processes). Every figure of the rows that
+were there before equals that of the run on f3241a8 (16.1 minutes, 101.9
+CPU-minutes); the 26 CPU-minutes more are mostly the convert bench with supply
+noise at three corners, about 20 CPU-minutes at the rate of the other converter
+decks. Runs of the same benches have varied by about 15 % in CPU time. In the
+last run the spec rows of `signoff run signoff/yelcap_sar.toml` took 1058 s of
+wall time, its four faults 165 s and `signoff run signoff/dac_array.toml` about
+20 s. Most of the CPU time goes to the
+converter transients (supply_noise with its mismatch draws, then convert and
+convert_noise, idle_first, agreement, overrange, dr1_top_l and power) and to the fifteen
 model_linearity runs, each of which simulates its own block decks. The
 idle_first bench alone took 5.2 CPU-minutes over its four conditions on an
-otherwise idle machine. On a 2-core machine the same CPU time gives about 50 to
-60 minutes of wall time. The commit after f3241a8 changes only documents.
+otherwise idle machine. On a 2-core machine the same CPU time gives about 65 to
+75 minutes of wall time. The commit after 7b958de changes only documents.
 
 ## Files
 

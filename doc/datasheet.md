@@ -7,8 +7,9 @@ behind a resistively loaded preamplifier. The reference (1.2 V) comes from outsi
 and is decoupled on chip.
 
 Every figure below comes from the CI run that the README records, `signoff run
-signoff/yelcap_sar.toml` on a clean clone, and each table says which view it
-comes from:
+signoff/yelcap_sar.toml` on a clean clone, unless its section names another run
+(the bisected supply-noise shifts and the half-LSB rows come from make targets
+outside CI), and each table says which view it comes from:
 
 - schematic: the hand-written SPICE blocks with estimated wire loads, with the
   DAC array simulated from its extracted layout wherever it is part of the bench;
@@ -103,6 +104,9 @@ start at least 10 us after AVDD reaches 1.62 V.
 | Linearity after a two-point fit, typical | ±1 LSB | 0.29 LSB | tt | schematic |
 | Linearity after a two-point fit, every corner | ±2 LSB | 0.29 LSB | tt | schematic |
 | Code shift with supply noise | 1 LSB | 1 LSB, inputs within 3/32 LSB of a transition | tt, ss_1v62_m40 | schematic |
+| Linearity with both supplies noisy, typical (own row) | ±1 LSB | 0.11 LSB | tt | schematic |
+| Linearity with both supplies noisy, every corner (own row) | ±2 LSB | 0.25 LSB | ff_1v98_125 | schematic |
+| Transition shift with supply noise, bisected (make target, no limit) | none | within 3/32 LSB | every corner | schematic |
 | Comparator decision for 1 mV | 8 ns | 1.29 ns | ss_1v62_m40 | schematic |
 | Preamplifier input noise, .noise estimate at 125 C | 0.7 mV rms | 0.36 mV rms | ff_1v98_125 | schematic |
 | DNL, five mismatch draws a corner | ±0.5 LSB | 0.30 LSB | tt | model |
@@ -217,8 +221,48 @@ The supply_noise bench converts three DC inputs, each placed within 3/32 LSB of 
 code transition by a quiet search, with 50 mV peak at 1 MHz on AVDD and a 100 mV
 square wave at 8 MHz with 2 ns edges on DVDD, at two phases. The largest code
 shift is 1 LSB at tt and ss_1v62_m40 and 0 at ff_1v98_125, and 1 LSB or less in
-each of two mismatch draws at every corner. Because the inputs sit beside
-transitions, a shift of one code is the expected reading.
+each of two mismatch draws at every corner (CI run). Because the inputs sit
+beside transitions, a shift of one code is the expected reading, so the figures
+below resolve the shift itself.
+
+The tone runs at the sample rate and the square wave at half the clock, so every
+conversion sees one phase of each. `make supply-noise-shifts` bisects, to 1/16
+LSB, both transitions of the code at the centre of each input, quiet and in eight
+conditions: the tone at 0, 90, 180 and 270 degrees at the sampling edge, each with
+the DVDD edges on the comparator's clock edges or on the DAC's. Run on revision
+417fdc7 with the bench's changes, 2026-12-22, without mismatch, schematic blocks
+with the extracted DAC:
+
+| Corner | Largest shift | Transition | Condition | Quiet control | Worst condition, next |
+|---|---|---|---|---|---|
+| tt | +0.094 LSB | 90 to 91 | tone090_comparator | 0.031 LSB | tone090_comparator, tone180_comparator |
+| ss_1v62_m40 | -0.094 LSB | 90 to 91 | tone270_dac | 0.031 LSB | tone270_dac, tone000_comparator |
+| ff_1v98_125 | -0.094 LSB | 88 to 89 | tone270_comparator | 0.031 LSB | tone270_comparator, tone000_comparator |
+
+A shift reads ±0.031 LSB when the quiet and the noisy transition lie within one
+1/16 LSB bracket of each other and ±0.094 one bracket further. Every shift of
+the 48 at each corner is one of these, so the supply noise moves no transition by
+more than about 0.1 LSB, and the control, which moves only the DVDD source's
+edges at zero amplitude, moves them by up to 0.031 LSB. The ranking of the
+conditions is mostly ties at this resolution (largest magnitude, then the sum
+over the six transitions, then table order). The note "Supply-noise shifts" holds
+the tables of every transition and condition.
+
+The half-LSB rows (`make noise-margin`, outside CI for their CPU time, as the
+README's open items say) convert each of the bench's three transitions 0.5 LSB
+below and above it in all eight conditions without mismatch and in the two
+worst of the corner in each of two draws. On revision d6e74c5, 2026-12-22, no
+code moved at any corner or draw, so no shift passes half an LSB either way.
+
+The convert bench with both disturbances on at each corner's worst condition
+(`convert_noise`) holds linearity with noisy supplies (CI run on a clean clone
+of 7b958de; the quiet column is the convert bench of the same run):
+
+| Corner | Condition | Largest error of a mean code | Quiet (convert) |
+|---|---|---|---|
+| tt | tone090_comparator | 0.11 LSB | 0.29 LSB |
+| ss_1v62_m40 | tone270_dac | 0.18 LSB | 0.18 LSB |
+| ff_1v98_125 | tone270_comparator | 0.25 LSB | 0.14 LSB |
 
 ## First conversion after idle (schematic)
 
