@@ -337,8 +337,10 @@ kept here with the runs that cover them.
        from the idle operating point (DR21).
      - The section "CPU time of the supply-noise rows" of the note on the
        converter benches, with the three attempts at a cheaper conversion;
-       ``make noise-margin`` on d6e74c5 (no code moved at any corner or draw);
-       ``time bash .ci/run`` on a clean clone, recorded in the README.
+       ``make noise-margin-signoff`` on 57495f4 (SIGNOFF PASS: no code moved
+       at any corner or draw, and the fault ``top_m_along_avdd`` caught, 2
+       codes at ff_1v98_125); ``time bash .ci/run`` on a clean clone, recorded
+       in the README.
    * - M4
      - Identical codes under fourfold tightening fail by chance, since a code
        near a transition flips for any numerical shift larger than its distance

@@ -125,10 +125,11 @@ Open items (`signoff/pending`): the half-LSB supply-noise rows, which convert
 each supply-noise transition 0.5 LSB below and above it in all eight noise
 conditions without mismatch and in the two worst with each mismatch draw, cost
 about 44 CPU-minutes and run outside CI (`benches/noise_margin.toml`, `make
-noise-margin`). On d6e74c5 they moved no code at any corner or draw. Their
-fault, top_m_p drawn along the AVDD strap, moved one code at tt on a patched
-copy while the specification's supply-noise row read 0, but signoff's faults
-check has not run it.
+noise-margin`). Their fault, top_m_p drawn along the AVDD strap, is aimed at
+them and so is not run in CI either. `make noise-margin-signoff` on 57495f4,
+every row and fault of both configurations, ended in SIGNOFF PASS: no code
+moved at any corner or draw, and the fault moved 2 codes at ff_1v98_125 and 1
+at tt while the specification's supply-noise row read 0.
 
 ## Setting up and running
 
@@ -168,7 +169,7 @@ chose the converter decks' settings (`doc/notes/converter-benches.md`).
 (about 33 minutes on 8 cores) and writes `doc/notes/supply-noise-shifts.md`;
 `make noise-margin` runs the half-LSB rows at the three corners with their
 draws (about 17 minutes), and `make noise-margin-signoff` runs every row and
-fault of both configurations, that fault too (not run yet). `make plots` redraws the datasheet's
+fault of both configurations, that fault too (54 minutes). `make plots` redraws the datasheet's
 curves from the last whole signoff run.
 
 ## Sign-off
@@ -198,7 +199,7 @@ convert_noise, idle_first, agreement, overrange, dr1_top_l and power) and to the
 model_linearity runs, each of which simulates its own block decks. The
 idle_first bench alone took 5.2 CPU-minutes over its four conditions on an
 otherwise idle machine. On a 2-core machine the same CPU time gives about 65 to
-75 minutes of wall time. The commit after 7b958de changes only documents.
+75 minutes of wall time. The commits after 7b958de change only documents and `signoff/pending`.
 
 ## Files
 

@@ -251,8 +251,9 @@ the tables of every transition and condition.
 The half-LSB rows (`make noise-margin`, outside CI for their CPU time, as the
 README's open items say) convert each of the bench's three transitions 0.5 LSB
 below and above it in all eight conditions without mismatch and in the two
-worst of the corner in each of two draws. On revision d6e74c5, 2026-12-22, no
-code moved at any corner or draw, so no shift passes half an LSB either way.
+worst of the corner in each of two draws. On revision d6e74c5, 2026-12-22, and
+again in `make noise-margin-signoff` on 57495f4, no code moved at any corner or
+draw, so no shift passes half an LSB either way.
 
 The convert bench with both disturbances on at each corner's worst condition
 (`convert_noise`) holds linearity with noisy supplies (CI run on a clean clone

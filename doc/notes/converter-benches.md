@@ -312,6 +312,12 @@ The DVDD square wave moved no code half an LSB from a transition even through 15
 fF onto one top plate; why was not isolated. The AVDD tone through the same 15 fF
 did, in one of the eight conditions, while the specification's row read no shift.
 That slip is the fault `top_m_along_avdd` of `benches/noise_margin.toml`. It is
-aimed at the half-LSB row, which runs outside CI, and signoff's faults check has
-not run it: with `--only faults` that check first reruns every row of the
-configuration one at a time for its clean figures, and we stopped it.
+aimed at the half-LSB row, which runs outside CI. With `--only faults`,
+signoff's faults check first reruns every row of the configuration one at a
+time for its clean figures, so `make noise-margin-signoff` runs the whole
+configuration instead. On 57495f4 (2026-12-23, 54 minutes of wall time on 8
+cores: spec 1624 s, faults 1564 s) it ended in SIGNOFF PASS: the half-LSB rows
+moved no code, and the fault moved 2 codes at ff_1v98_125 (88 to 89 down in
+tone270_comparator and tone270_dac), 1 at tt (89 to 90 down in
+tone270_comparator) and none at ss_1v62_m40, while the specification's row read
+0 at all three.
