@@ -10,6 +10,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+import spicedeck
+
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "benches/crossings.toml"
 RUNS = ROOT / "build" / "crossings"
@@ -114,7 +116,7 @@ def run_one(bench, corner, rows):
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     output = done.stdout + done.stderr
     (folder / "signoff.out").write_text(output)
-    record = {"bench": bench, "corner": corner, "started": started, "finished": now(), "revision": revision(),
+    record = {"bench": bench, "corner": corner, "started": started, "finished": now(), "revision": spicedeck.revision(),
               "returncode": done.returncode, "command": " ".join(command), "rows": judge_run(output, rows)}
     (folder / "record.json").write_text(json.dumps(record, indent=1))
     return record
@@ -129,12 +131,6 @@ def load_records():
 
 def now():
     return datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-
-
-def revision():
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
-    return (head or "unknown commit") + " with uncommitted changes" * bool(dirty)
 
 
 # TABLE

@@ -17,6 +17,13 @@ class SimulationError(RuntimeError):
     pass
 
 
+def revision():
+    """The project's commit, and whether tracked files differ from it, for the record of a run."""
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    return (head or "unknown commit") + " with uncommitted changes" * bool(dirty)
+
+
 def inline(path, given=frozenset(), seen=()):
     """The file with $ROOT filled in, the project's .include files read in place, and the
     subcircuits that the cells file already gives left out, so that those are simulated."""

@@ -165,7 +165,7 @@ def main():
 
     # HALF AN LSB EITHER SIDE OF EACH TRANSITION
     # One deck a condition converts the three transitions minus, then plus, half an LSB.
-    conditions = draw_conditions(os.environ.get("SIGNOFF_CORNER", "tt"), os.environ.get("SIGNOFF_SEED"))
+    conditions = draw_conditions(os.environ.get("SIGNOFF_CORNER", ""), os.environ.get("SIGNOFF_SEED"))
     points = half_lsb_points(intervals)
     codes = convert({f"half_{name}": (points, disturbances(*condition)) for name, condition in conditions.items()},
                     folder, jobs=2)

@@ -278,13 +278,6 @@ def merge_note(text, corner):
     NOTE.write_text(INTRO + "\n" + "\n".join(sections[name] for name in order))
 
 
-def revision():
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=spicedeck.ROOT, capture_output=True, text=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=spicedeck.ROOT,
-                           capture_output=True, text=True).stdout.strip()
-    return f"{head or 'unknown'}{' with local changes' if dirty else ''}"
-
-
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt")
@@ -297,7 +290,7 @@ def main():
         folder = Path(os.environ.get("SIGNOFF_DIR", RUNS / "measure"))
         results = measure(folder, arguments.jobs)
         results["finished"] = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-        results["revision"] = revision()
+        results["revision"] = spicedeck.revision()
         print(table(results))
         condition, entry = worst(results)
         print(f"worst: {condition}, transition {entry['below']} to {entry['below'] + 1} near {entry['nominal_code']}")
