@@ -183,23 +183,24 @@ configurations now end in SIGNOFF PASS.
 
 CI (`.ci/run`) installs the system and Python packages, builds the logic library,
 the DAC array's GDS and the model, runs `make check` and prints `signoff/pending`.
-Its last whole run, `time bash .ci/run` on a fresh clone of commit 7b958de
+Its last whole run, `time bash .ci/run` on a fresh clone of commit 362e47e
 beside `../shared`, with an empty HOME and CI=true on an 8-core machine, took
-21.3 minutes of wall time (1275 s by its own count) and 127.9 minutes of CPU
-time (126.4 user and 1.4 system, all processes). Every figure of the rows that
-were there before equals that of the run on f3241a8 (16.1 minutes, 101.9
-CPU-minutes); the 26 CPU-minutes more are mostly the convert bench with supply
-noise at three corners, about 20 CPU-minutes at the rate of the other converter
-decks. Runs of the same benches have varied by about 15 % in CPU time. In the
-last run the spec rows of `signoff run signoff/yelcap_sar.toml` took 1058 s of
-wall time, its four faults 165 s and `signoff run signoff/dac_array.toml` about
+19.3 minutes of wall time (1160 s by its own count) and 121.5 minutes of CPU
+time (120.1 user and 1.4 system, all processes), with every figure equal to
+that of the run on 7b958de (21.3 minutes, 127.9 CPU-minutes). Every figure of
+the rows that were there before equals that of the run on f3241a8 (16.1
+minutes, 101.9 CPU-minutes); the 20 to 26 CPU-minutes more are mostly the
+convert bench with supply noise at three corners. Runs of the same benches have
+varied by about 15 % in CPU time. In the last run the spec rows of `signoff run
+signoff/yelcap_sar.toml` took 978 s of wall time, its four faults 138 s and
+`signoff run signoff/dac_array.toml` about
 20 s. Most of the CPU time goes to the
 converter transients (supply_noise with its mismatch draws, then convert and
 convert_noise, idle_first, agreement, overrange, dr1_top_l and power) and to the fifteen
 model_linearity runs, each of which simulates its own block decks. The
 idle_first bench alone took 5.2 CPU-minutes over its four conditions on an
 otherwise idle machine. On a 2-core machine the same CPU time gives about 65 to
-75 minutes of wall time. The commits after 7b958de change only documents and `signoff/pending`.
+75 minutes of wall time. The commit after 362e47e changes only documents.
 
 ## Files
 

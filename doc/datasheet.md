@@ -256,8 +256,8 @@ again in `make noise-margin-signoff` on 57495f4, no code moved at any corner or
 draw, so no shift passes half an LSB either way.
 
 The convert bench with both disturbances on at each corner's worst condition
-(`convert_noise`) holds linearity with noisy supplies (CI run on a clean clone
-of 7b958de; the quiet column is the convert bench of the same run):
+(`convert_noise`) holds linearity with noisy supplies (CI runs on clean clones
+of 7b958de and 362e47e, equal; the quiet column is the convert bench of the same runs):
 
 | Corner | Condition | Largest error of a mean code | Quiet (convert) |
 |---|---|---|---|
