@@ -91,6 +91,18 @@ noise-margin: all
 noise-margin-signoff: all
 	signoff run benches/noise_margin.toml
 
+# DNL AT THE MAJOR CARRIES, OUTSIDE CI
+# dnl-mismatch: the DNL row's two mismatch draws at tt, with typical beside them
+# (build/dnl_mismatch). dnl-check: transitions 511 and 512 at tt bisected plainly
+# to 1/64 LSB beside the DNL bench, which must agree within 1/16 LSB
+# (build/dnl_check).
+.PHONY: dnl-mismatch dnl-check
+dnl-mismatch: all
+	signoff sim benches/dnl_margin.toml dnl --corner tt --samples 2 --out build/dnl_mismatch
+dnl-check: all
+	signoff sim benches/dnl_margin.toml dnl dnl_plain --corner tt --samples 0 --out build/dnl_check
+	python3 scripts/dnl_bench.py --compare build/dnl_check/spec/dnl/tt/command.log build/dnl_check/spec/dnl_plain/tt/command.log
+
 # DATASHEET PLOTS
 # from the last whole signoff run
 plots:
