@@ -24,7 +24,7 @@ Vinn vinn_source 0 pwl(0 {0.6-vd0/2} 1240n {0.6-vd0/2} 1250n {0.6-vd1/2} 2240n {
 
 
 .control
-save v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0) v(valid)
+save v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0) v(valid) v(xadc.top_m_p) v(xadc.top_m_n)
 set conversions = 3
 * One ngspice thread a run, at the board's settings and the converter decks' 2 ns
 * step limit. The run ends 50 ns after the last valid pulse (1197.5 ns + n us).
@@ -42,6 +42,25 @@ if $conversions gt 3
   meas tran code_3 find code at=4.24u
   meas tran code_4 find code at=5.24u
   meas tran code_5 find code at=6.24u
+end
+
+* CODES AND RESIDUES FOR THE QUIET SEARCH'S PLACEMENT
+* top_m_p - top_m_n 0.75 ns before the clock starts to fall in each decision
+* cycle, after 30 ns of DAC settling and before the comparator fires.
+let residue = v(xadc.top_m_p) - v(xadc.top_m_n)
+let n = 0
+while n < $conversions
+  let code_time = 1.24u + n*1u
+  meas tran code_value find code at=$&code_time
+  echo "code $&n = $&code_value"
+  let cycle = 0
+  while cycle < 10
+    let read_time = 603n + n*1u + cycle*62.5n
+    meas tran residue_value find residue at=$&read_time
+    echo "residue $&n $&cycle = $&residue_value"
+    let cycle = cycle + 1
+  end
+  let n = n + 1
 end
 .endc
 .end

@@ -82,25 +82,13 @@ def prior(k, lsb_v=PLAN_LSB_V):
     return (k - 512) * lsb_v
 
 
-def thresholds(points, mismatch):
-    """Placement thresholds in volts at top_m. Without mismatch the comparator is symmetric and
-    its threshold is taken as zero; with it, as the middle of the later cycles' bounds. Each
-    cycle's own decisions then bound its threshold."""
-    bounds = tr.threshold_bounds(points, range(1, tr.BITS))
-    if mismatch and None not in bounds:
-        later = (bounds[0] + bounds[1]) / 2
-    else:
-        later = tr.threshold_estimate(bounds, 0.0)
-    return {cycle: tr.threshold_estimate(tr.threshold_bounds(points, [cycle]), later) for cycle in range(tr.BITS)}
-
-
 def guesses(points, ks, mismatch, prior_lsb_v=PLAN_LSB_V):
     """Each transition placed by its residue, or, where no conversion has tried its code yet,
     by the nearest transition so placed and the planning LSB; before any conversion, by the prior."""
     if not points:
         return {k: prior(k, prior_lsb_v) for k in ks}
     slope = tr.attenuation(points) if len({v for v, _, _ in points}) > 1 else 1.0
-    levels = thresholds(points, mismatch)
+    levels = tr.placement_thresholds(points, mismatch)
     found = {k: tr.estimate(points, k, levels[tr.critical_cycle(k)], slope) for k in ks}
     placed = {k: value for k, value in found.items() if value is not None}
     if not placed:
@@ -116,11 +104,12 @@ def guesses(points, ks, mismatch, prior_lsb_v=PLAN_LSB_V):
 
 
 def tries(points, k, lo, hi):
-    """Conversions that fell within 8 LSB on the measured side of a transition open on the other."""
+    """Conversions within half an LSB on the measured side of a transition open on the other:
+    the steps already taken towards it, since the other transitions lie an LSB or more away."""
     if lo is not None and hi is None:
-        return sum(1 for v, code, _ in points if code < k and lo - v < 8 * PLAN_LSB_V)
+        return sum(1 for v, code, _ in points if code < k and lo - v < PLAN_LSB_V / 2)
     if hi is not None and lo is None:
-        return sum(1 for v, code, _ in points if code >= k and v - hi < 8 * PLAN_LSB_V)
+        return sum(1 for v, code, _ in points if code >= k and v - hi < PLAN_LSB_V / 2)
     return 1
 
 

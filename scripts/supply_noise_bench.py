@@ -8,6 +8,7 @@ from pathlib import Path
 
 import linearity
 import spicedeck
+import transitions
 
 DECK = spicedeck.ROOT / "benches" / "supply_noise.sp"
 
@@ -18,9 +19,14 @@ SIDES = ("above", "below", "above")
 # The search runs upward from the ideal code centre. A code 1.5 LSB wide (DNL of
 # +0.5) already breaks the specification, so the next transition lies within the
 # span, and four halvings close on it to 3/32 LSB. A transition in the top 3/32 of
-# the span is never bracketed, and the bench then fails.
+# the span is never bracketed, and the bench then fails. Without mismatch the
+# residues of the first deck place each transition and one deck of two inputs a
+# level brackets it to the same 3/32 LSB; halving takes over where it did not.
 SPAN_LSB = 1.5
 ROUNDS = 4
+RESOLUTION_LSB = SPAN_LSB / 2 ** ROUNDS
+LEVEL_CODES = (100, 511, 923)    # the deck's levels
+NOMINAL_LSB_V = 2.4 / 1024
 
 # DISTURBANCES
 # 50 mV peak at 1 MHz on AVDD and a 100 mV square wave at 8 MHz on DVDD. The tone
@@ -72,34 +78,103 @@ def disturbances(tone_phase, edges):
     return {"avdd_tone": "0.05", "avdd_phase": f"{source_phase:.4f}", "dvdd_square": "0.1", "dvdd_delay": DVDD_DELAY[edges]}
 
 
-def convert(runs, folder, jobs=1):
-    """Codes of each run, given as {name: (input offsets in LSB, board parameters)}, three or six a deck."""
+def convert_logs(runs, folder, jobs=1):
+    """Logs of each run, given as {name: (input offsets in LSB, board parameters)}, three or six a deck."""
     decks = {}
     for name, (inputs, board) in runs.items():
         if len(inputs) not in (LEVELS, 2 * LEVELS):
             raise linearity.MeasurementError(f"{name}: a deck converts {LEVELS} or {2 * LEVELS} inputs, not {len(inputs)}")
         decks[name] = spicedeck.compose(DECK, {**board, **offsets(inputs)}, {"conversions": str(len(inputs))})
-    logs = spicedeck.run(decks, folder, jobs=jobs)
+    return spicedeck.run(decks, folder, jobs=jobs)
+
+
+def convert(runs, folder, jobs=1):
+    """Codes of each run, given as {name: (input offsets in LSB, board parameters)}, three or six a deck."""
+    logs = convert_logs(runs, folder, jobs)
     return {name: linearity.parse_codes(logs[name], count=len(runs[name][0])) for name in runs}
 
 
-def quiet_search(folder):
-    """Bisect the transition above each level's ideal code centre. Returns (lo, code_lo, hi, code_hi)
-    a level."""
-    # The code at the top of the span is taken as the next one up, and is measured
-    # as soon as a midpoint reads it.
-    start = convert({"search0": ([0.0] * LEVELS, QUIET)}, folder)["search0"]
-    intervals = [(0.0, code, SPAN_LSB, None) for code in start]
-    for round_index in range(1, ROUNDS + 1):
+def placed_guesses(inputs, log):
+    """(codes, guesses): each level's code at its input, and the offset in LSB at which the
+    residue places the transition above it, with the comparator's threshold taken as zero.
+    The conversion that ended at code c tried code c + 1 in the cycle that sets transition
+    c + 1, so its residue there places that transition."""
+    try:
+        found = transitions.parse(log, len(inputs))
+    except transitions.MeasurementError as error:
+        raise linearity.MeasurementError(str(error)) from None
+    volts = [(LEVEL_CODES[level] - 511.5 + offset) * NOMINAL_LSB_V for level, offset in enumerate(inputs)]
+    points = [(v, code, residues) for v, (code, residues) in zip(volts, found)]
+    slope = transitions.attenuation(points)
+    levels = transitions.placement_thresholds(points, mismatch=False)
+    guesses = []
+    for offset, (v, code, residues) in zip(inputs, points):
+        if code >= transitions.FULL_SCALE:
+            raise linearity.MeasurementError(f"code {code} has no transition above it")
+        cycle = transitions.critical_cycle(code + 1)
+        guesses.append(offset - (residues[cycle] + levels[cycle]) / (slope * NOMINAL_LSB_V))
+    return [code for code, _ in found], guesses
+
+
+def bracket_above(code, measured):
+    """(lo, code, hi, code_hi) of the transition above code from (offset, code) pairs: the highest
+    offset that read code and the lowest that read more. hi is None where none read more."""
+    if any(other < code for _, other in measured):
+        raise linearity.MeasurementError(f"a code below {code} read above the input that read {code}")
+    lo = max(offset for offset, other in measured if other == code)
+    above = [(offset, other) for offset, other in measured if other > code]
+    hi, code_hi = min(above) if above else (None, None)
+    if hi is not None and hi <= lo:
+        raise linearity.MeasurementError(f"code {code_hi} read at {hi:+.4f} LSB, below {code} at {lo:+.4f} LSB")
+    return lo, code, hi, code_hi
+
+
+def bisect(intervals, folder, first_round):
+    """Halve each interval once a deck until all are within RESOLUTION_LSB; a None top stands at SPAN_LSB."""
+    intervals = [(lo, code, SPAN_LSB if hi is None else hi, code_hi) for lo, code, hi, code_hi in intervals]
+    for round_index in range(first_round, first_round + ROUNDS):
+        if all(hi - lo <= RESOLUTION_LSB * (1 + 1e-9) for lo, _, hi, _ in intervals):
+            break
         name = f"search{round_index}"
         mids = [(lo + hi) / 2 for lo, _, hi, _ in intervals]
         codes = convert({name: (mids, QUIET)}, folder)[name]
         intervals = [linearity.narrow(interval, code) for interval, code in zip(intervals, codes)]
-    for level, (lo, code_lo, _, code_hi) in enumerate(intervals):
+    return intervals
+
+
+def quiet_search(folder, mismatch=False):
+    """Bracket the transition above each level's ideal code centre within RESOLUTION_LSB. Returns
+    (lo, code_lo, hi, code_hi) a level.
+
+    Without mismatch the residues of the first deck place each transition, a second deck
+    converts each half a bracket either side of that place, and halving goes on only
+    where those two did not bracket it. With mismatch the comparator's offset is not
+    known, and the search halves the span from the start."""
+    # The code at the top of the span is taken as the next one up, and is measured
+    # as soon as a midpoint reads it.
+    log = convert_logs({"search0": ([0.0] * LEVELS, QUIET)}, folder)["search0"]
+    if mismatch:
+        start = linearity.parse_codes(log, count=LEVELS)
+        intervals = bisect([(0.0, code, SPAN_LSB, None) for code in start], folder, 1)
+    else:
+        start, guesses = placed_guesses([0.0] * LEVELS, log)
+        # The transition lies above the centre, which read the lower code, so a place
+        # within half a bracket of the centre is closed from it.
+        low = [max(guess, RESOLUTION_LSB / 2) - RESOLUTION_LSB / 2 for guess in guesses]
+        low = [RESOLUTION_LSB / 2 if value <= 0 else value for value in low]
+        pairs = low + [max(guess + RESOLUTION_LSB / 2, RESOLUTION_LSB) for guess in guesses]
+        codes = convert({"search1": (pairs, QUIET)}, folder)["search1"]
+        intervals = [bracket_above(start[level], [(0.0, start[level]), (pairs[level], codes[level]),
+                                                 (pairs[level + LEVELS], codes[level + LEVELS])])
+                     for level in range(LEVELS)]
+        intervals = bisect(intervals, folder, 2)
+    for level, (lo, code_lo, hi, code_hi) in enumerate(intervals):
         if code_hi is None:
             raise linearity.MeasurementError(
                 f"level {level}: code {code_lo} still reads at {lo:+.4f} LSB, and no code above it was "
                 f"seen within {SPAN_LSB} LSB of the code centre")
+        if hi - lo > RESOLUTION_LSB * (1 + 1e-9):
+            raise linearity.MeasurementError(f"level {level}: bracket {hi - lo:.4f} LSB wide after {ROUNDS} halvings")
     return intervals
 
 
@@ -143,7 +218,7 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/supply_noise"))
 
     # TRANSITION SEARCH, QUIET
-    intervals = quiet_search(folder)
+    intervals = quiet_search(folder, bool(os.environ.get("SIGNOFF_SEED")))
     chosen, quiet = [], []
     for (lo, code_lo, hi, code_hi), side in zip(intervals, SIDES):
         chosen.append(hi if side == "above" else lo)

@@ -144,6 +144,18 @@ def threshold_estimate(bounds, fallback):
     return value if high is None else min(value, high)
 
 
+def placement_thresholds(points, mismatch):
+    """Thresholds of each cycle in volts at top_m, to place transitions with. Without mismatch
+    the comparator is symmetric and its threshold is taken as zero; with it, as the middle
+    of the later cycles' bounds. Each cycle's own decisions then bound its threshold."""
+    bounds = threshold_bounds(points, range(1, BITS))
+    if mismatch and None not in bounds:
+        later = (bounds[0] + bounds[1]) / 2
+    else:
+        later = threshold_estimate(bounds, 0.0)
+    return {cycle: threshold_estimate(threshold_bounds(points, [cycle]), later) for cycle in range(BITS)}
+
+
 def estimate(points, k, threshold_v, slope):
     """Transition k placed by the residue of its cycle in the conversion that passed nearest it:
     input - (residue + threshold) / attenuation. None where no conversion tried code k."""

@@ -296,3 +296,11 @@ def test_a_deck_with_a_code_that_its_residues_contradict_fails():
     v, code, residues = known.points[3]
     with pytest.raises(MeasurementError, match="round1, conversion 1"):
         dnl_bench.check_paths(known.points[:1], [known.points[2], (v, code ^ 0x80, residues)], "round1")
+
+
+def test_a_step_from_one_side_ignores_the_neighbouring_transitions():
+    # a conversion just above transition 255 and the first-round conversions of 256 and
+    # 257 one and two LSB higher: one step a resolution below
+    points = [(0.0, 255, None), (LSB, 256, None), (2 * LSB, 257, None)]
+    assert dnl_bench.tries(points, 255, None, 0.0) == 1
+    assert dnl_bench.tries(points + [(LSB / 16, 255, None)], 255, None, 0.0) == 2

@@ -285,3 +285,49 @@ def test_convert_deck_takes_the_same_noise(signoff_files):
     deck = spicedeck.ROOT / "benches" / "convert.sp"
     text = spicedeck.compose(deck, {**bench.disturbances(180, "comparator"), "offset_lsb": 0.125})
     assert board_line(text) == ".param avdd_tone=0.05 avdd_phase=333.9000 dvdd_square=0.1 dvdd_delay=40.75n"
+
+
+# PLACEMENT OF THE QUIET SEARCH
+
+def ideal_log(inputs, shift_lsb, attenuation=0.98):
+    """Codes and residues that an ideal converter prints, with every transition shift_lsb above
+    (k - 512) LSB, for the deck's levels moved by inputs (LSB)."""
+    lsb, lines = bench.NOMINAL_LSB_V, []
+    for n, offset in enumerate(inputs):
+        v = (bench.LEVEL_CODES[n] - 511.5 + offset) * lsb
+        code = 0
+        for cycle in range(10):
+            trial = code | 1 << (9 - cycle)
+            residue = attenuation * (v - ((trial - 512) + shift_lsb) * lsb)
+            lines.append(f"residue {n} {cycle} = {residue:.9g}")
+            if residue > 0:
+                code = trial
+        lines.append(f"code {n} = {code}")
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("shift, expected", [(0.3, 0.8), (-0.2, 0.3)])
+def test_placed_guesses_of_an_ideal_converter(shift, expected):
+    codes, guesses = bench.placed_guesses([0.0] * 3, ideal_log([0.0] * 3, shift))
+    assert codes == [100, 511, 923]
+    assert guesses == pytest.approx([expected] * 3, abs=1e-6)
+
+
+def test_placed_guesses_fail_on_a_garbled_log():
+    with pytest.raises(MeasurementError):
+        bench.placed_guesses([0.0] * 3, ideal_log([0.0] * 3, 0.3).replace("code 1 = ", "code 1 = x"))
+    with pytest.raises(MeasurementError):
+        bench.placed_guesses([0.0] * 3, "")
+
+
+def test_bracket_above_in_both_orders():
+    assert bench.bracket_above(100, [(0.0, 100), (0.75, 100), (0.85, 101)]) == (0.75, 100, 0.85, 101)
+    assert bench.bracket_above(100, [(0.85, 101), (0.75, 100), (0.0, 100)]) == (0.75, 100, 0.85, 101)
+    assert bench.bracket_above(100, [(0.0, 100), (0.75, 100)]) == (0.75, 100, None, None)
+
+
+def test_bracket_above_refuses_a_non_monotonic_converter():
+    with pytest.raises(MeasurementError):
+        bench.bracket_above(100, [(0.0, 100), (0.5, 101), (0.7, 100)])
+    with pytest.raises(MeasurementError):
+        bench.bracket_above(100, [(0.0, 100), (0.5, 99)])
