@@ -51,7 +51,7 @@ class Converter:
     """Runs rounds of conversions in decks of the bench and keeps every conversion as (input, code, residues)."""
 
     def __init__(self, folder):
-        self.folder, self.points, self.decks = folder, [], 0
+        self.folder, self.points, self.decks, self.reruns = folder, [], 0, []
 
     def convert(self, inputs_v):
         for start in range(0, len(inputs_v), SLOTS):
@@ -59,12 +59,26 @@ class Converter:
             name = f"round{self.decks}"
             parameters = {f"vd{index}": f"{v:.12g}" for index, v in enumerate(chunk)}
             deck = spicedeck.compose(DECK, parameters, {"conversions": str(len(chunk))})
-            log = spicedeck.run({name: deck}, self.folder)[name]
-            results = tr.parse(log, len(chunk))
-            points = [(v, code, residues) for v, (code, residues) in zip(chunk, results)]
-            check_paths(self.points, points, name)
+            # Under signoff, a deck twice gave a conversion whose code and residues
+            # disagree by hundreds of LSB, and the same deck run again gave consistent
+            # conversions (the note on the converter benches). Such a deck runs once
+            # more, and is said so; a second disagreement fails.
+            try:
+                points = self.run(name, deck, chunk)
+            except tr.MeasurementError as error:
+                if "stray" not in str(error):
+                    raise
+                self.reruns.append(f"{name}: {error}")
+                points = self.run(f"{name}_again", deck, chunk)
             self.points += points
             self.decks += 1
+
+    def run(self, name, deck, chunk):
+        log = spicedeck.run({name: deck}, self.folder)[name]
+        results = tr.parse(log, len(chunk))
+        points = [(v, code, residues) for v, (code, residues) in zip(chunk, results)]
+        check_paths(self.points, points, name)
+        return points
 
 
 def check_paths(earlier, points, name):
@@ -276,8 +290,8 @@ def main():
     arguments = parser.parse_args()
     if arguments.compare:
         found = compare(*(Path(path).read_text() for path in arguments.compare))
-        for k, (bench, plain, difference) in found.items():
-            print(f"transition {k}: bench {bench:+.5f} mV, plain bisection {plain:+.5f} mV, difference {difference:+.4f} LSB")
+        for k, (bench_mv, plain_mv, difference) in found.items():
+            print(f"transition {k}: bench {bench_mv:+.5f} mV, plain bisection {plain_mv:+.5f} mV, difference {difference:+.4f} LSB")
         worst = max(abs(difference) for _, _, difference in found.values())
         print(f"check_difference_lsb = {worst:.4f}")
         if worst > RESOLUTION_LSB:
@@ -288,8 +302,11 @@ def main():
         plain(converter)
     else:
         major_carries(converter)
+    for rerun in converter.reruns:
+        print(f"run again: {rerun}")
     print(f"conversions = {len(converter.points)}")
     print(f"decks = {converter.decks}")
+    print(f"decks_run_again = {len(converter.reruns)}")
     print(f"cpu_s = {cpu_seconds():.1f}")
 
 

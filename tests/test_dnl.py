@@ -304,3 +304,35 @@ def test_a_step_from_one_side_ignores_the_neighbouring_transitions():
     points = [(0.0, 255, None), (LSB, 256, None), (2 * LSB, 257, None)]
     assert dnl_bench.tries(points, 255, None, 0.0) == 1
     assert dnl_bench.tries(points + [(LSB / 16, 255, None)], 255, None, 0.0) == 2
+
+
+class Flaky(dnl_bench.Converter):
+    """A converter whose first `bad` deck runs give a conversion that its residues contradict."""
+
+    def __init__(self, bad):
+        super().__init__(Path("."))
+        self.bad, self.known = bad, Known(*binary())
+
+    def run(self, name, deck, chunk):
+        points = [(v, *self.known.one(v)) for v in chunk]
+        if self.bad:
+            self.bad -= 1
+            v, code, residues = points[0]
+            points[0] = (v, code ^ 0x100, residues)
+        dnl_bench.check_paths(self.points, points, name)
+        return points
+
+
+def test_a_deck_that_disagrees_once_runs_again_and_says_so(monkeypatch):
+    monkeypatch.setattr(dnl_bench.spicedeck, "compose", lambda *args, **kwargs: "deck")
+    converter = Flaky(bad=1)
+    converter.convert([converter.known.transition(k) for k in (255, 512)])
+    assert len(converter.points) == 2 and converter.decks == 1
+    assert len(converter.reruns) == 1 and "round0" in converter.reruns[0]
+
+
+def test_a_deck_that_disagrees_twice_fails(monkeypatch):
+    monkeypatch.setattr(dnl_bench.spicedeck, "compose", lambda *args, **kwargs: "deck")
+    converter = Flaky(bad=2)
+    with pytest.raises(MeasurementError, match="round0_again"):
+        converter.convert([converter.known.transition(k) for k in (255, 512)])

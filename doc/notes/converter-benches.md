@@ -321,3 +321,32 @@ moved no code, and the fault moved 2 codes at ff_1v98_125 (88 to 89 down in
 tone270_comparator and tone270_dac), 1 at tt (89 to 90 down in
 tone270_comparator) and none at ss_1v62_m40, while the specification's row read
 0 at all three.
+
+## DNL at the major carries
+
+The eight levels of the linearity rows avoid the major carries, and the model's
+DNL takes its comparator offset from a steadily clocked comparator. The DNL bench
+(`scripts/dnl_bench.py`, deck `benches/dnl.sp`, rows `dnl_major_carries_typical`
+and `dnl_major_carries_corners`) measures the widths of codes 255, 256, 511,
+512, 767, 768, 479 and 480 on the whole transistor converter with the extracted
+DAC, at the board's settings (chgtol 1e-15, 2 ns step limit).
+
+- Each transition is bracketed by the converter's own codes: a conversion that
+  reads k or more lies above transition k, one that reads less lies below, and
+  every bracket ends at most 1/16 LSB wide (planned at 0.95 of that, since the
+  LSB that judges it is measured at the end). A width is the difference of two
+  bracket middles, good to 1/16 LSB. The LSB is the end-point LSB of
+  transitions 255 and 769.
+- The residue that top_m holds 0.75 ns before the comparator fires in each
+  cycle only places the transitions. The first round converts each transition's
+  prior, (k - 512) times an LSB recorded for the corner. From the residue of the
+  cycle that sets a transition, with the comparator's threshold taken as zero
+  without mismatch (the middle of its bounds with mismatch), the next round
+  converts one input a full bracket from a conversion that lies within half a
+  bracket of the placed transition, or two inputs half a bracket either side of
+  it. All of a round's conversions are one deck.
+- A conversion whose residues stray more than 16 LSB from its own code's trial
+  levels on an ideal DAC fails the bench (see the next section).
+- The bench also compares the comparator's threshold at the first decision,
+  minus the mean cycle-0 residue of the two conversions that bracket transition
+  512, with that of the last decision, the same for the eight odd transitions.
