@@ -351,6 +351,79 @@ kept here with the runs that cover them.
        bisection monotonic in the input.
      - ``make resolution`` (DR22).
 
+DNL at the major carries
+------------------------
+
+The linearity rows' eight levels avoid the major carries, so a missing code at
+512 read only 0.43 LSB through their two-point fit. The plan's third review
+round found that residues alone cannot see the comparator (N1) and that
+mismatch draws differ between decks (N4). Neither led to a change of the
+circuit: the rows below are benches and the runs that cover the findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR24
+     - No row measured DNL on transistors. A pull-up of bit 9 drawn 1.2 um
+       wide instead of 12 um leaves code 256 missing (DNL -1 at tt) while the
+       linearity row reads 0.36 LSB and passes.
+     - major
+     - Bench ``dnl`` brackets every transition of codes 255, 256, 511, 512,
+       767, 768, 479 and 480 by the converter's codes to 1/16 LSB, each round
+       placed from the DAC residues of the rounds before it. Rows
+       ``dnl_major_carries_typical`` (tt) and ``dnl_major_carries_corners``
+       (ss_1v62_m40, ff_1v98_125) hold the largest \|DNL\| at 0.5 LSB; the
+       draws run outside CI (``make dnl-mismatch``).
+     - The fault ``msb_driver_narrow`` (that pull-up at 1.2 um) fails the
+       typical row; on a patched copy before it was planted, the bench read
+       DNL -1.0 at 256 and the convert bench 0.36 LSB. ``make dnl-check``
+       agrees with a plain bisection within 0.026 LSB. The section "DNL at the
+       major carries" of ``doc/notes/converter-benches.md``.
+   * - DR25
+     - Under signoff, decks of the DNL bench at ss_1v62_m40 and ff_1v98_125
+       gave a first conversion whose code its own residues contradict by
+       hundreds of LSB, the same every time they ran. Run by hand the same
+       deck converted right unless it was named by its absolute path in the
+       run folder. Why the path changes the transient was not found.
+     - major
+     - ``spicedeck.run`` names every deck relative to the folder it runs in,
+       so no deck's result depends on where the project is cloned. The DNL
+       bench checks every conversion's residues against its own code's trial
+       levels, runs a deck that fails once more under another name and prints
+       it, and fails on a second failure. The other converter benches read
+       codes only and are not checked (open point below).
+     - The table in the section "A deck that converted wrong by its own path"
+       of ``doc/notes/converter-benches.md``; the convert bench at
+       ss_1v62_m40 gave the same 32 codes named either way; tests
+       ``test_a_deck_that_disagrees_once_runs_again_and_says_so`` and
+       ``test_a_deck_that_disagrees_twice_fails``; the figure
+       ``dnl.decks_run_again`` of each run.
+   * - N1
+     - A DNL read from residues alone cannot see a first decision whose
+       threshold differs from the later ones.
+     - critical
+     - The residue only places each transition; the converter's codes bracket
+       it. The bench compares the first decision's threshold with the last
+       decisions' within one run without mismatch at each corner.
+     - The rows above; ``first_last_difference_lsb`` of bench ``dnl``, within
+       0.1 LSB at every corner (the note on the converter benches), so the
+       model keeps one comparator offset for every decision.
+   * - N4
+     - The kit draws mismatch once per device in netlist order, so a seed gives
+       other samples in another deck.
+     - major
+     - The first and last thresholds are compared within one run without
+       mismatch, whose decks share one netlist. The mismatch draws of the DNL
+       row stand on their own.
+     - ``first_last_difference_lsb`` at the three corners without mismatch;
+       ``make dnl-mismatch``.
+
 Open points
 -----------
 
@@ -367,6 +440,12 @@ Open points
   figures were compared (``doc/notes/comparator.md``). The converter decks'
   settings are judged on bisected transitions at levels 448 and 576 only
   (DR22); other levels were not bisected.
+- A deck named by its absolute path in a signoff run folder converted wrong,
+  and named relative to it converted right (DR25); the cause inside ngspice was
+  not found. Every deck is now named relative to its folder. The convert,
+  supply-noise, overrange and power benches read codes only and would not
+  notice such a conversion; their figures have been equal from one CI run to
+  the next.
 - The model takes the comparator's input charge from one run at +1.2 V and fills
   each leg's table from the other leg, and refers the charge to the 1.7 pF of the
   charge bench's stand-in. Both are approximations of the model, listed in

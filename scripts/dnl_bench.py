@@ -117,6 +117,22 @@ def guesses(points, ks, mismatch, prior_lsb_v=PLAN_LSB_V):
     return result
 
 
+def threshold_round(points, ks, resolution_v, prior_lsb_v=PLAN_LSB_V):
+    """With mismatch, one conversion a transition placed at thresholds spread evenly across
+    the bounds that every decision so far puts on the comparator's threshold, so that the
+    next round knows the threshold to a part in len(ks) + 1 of those bounds. A threshold
+    higher by d places a transition lower by d over the attenuation. None where the bounds
+    are open, crossed or already narrow."""
+    low, high = tr.threshold_bounds(points, range(tr.BITS))
+    slope = tr.attenuation(points)
+    if low is None or high is None or high - low <= 2 * resolution_v * slope:
+        return None
+    base = guesses(points, ks, True, prior_lsb_v)
+    levels = tr.placement_thresholds(points, True)
+    return [base[k] - (low + (high - low) * (index + 1) / (len(ks) + 1) - levels[tr.critical_cycle(k)]) / slope
+            for index, k in enumerate(ks)]
+
+
 def tries(points, k, lo, hi):
     """Conversions within half an LSB on the measured side of a transition open on the other:
     the steps already taken towards it, since the other transitions lie an LSB or more away."""
@@ -131,7 +147,12 @@ def search(converter, ks, resolution_lsb, rounds, mismatch, prior_lsb_v=PLAN_LSB
     """Bracket every transition in ks within resolution_lsb of the measured LSB, in at most rounds decks.
     The first round converts each transition's prior, (k - 512) * prior_lsb_v."""
     resolution_v = resolution_lsb * PLAN_LSB_V * PLAN_MARGIN
-    for _ in range(rounds):
+    for round_index in range(rounds):
+        if mismatch and round_index == 1:
+            spread = threshold_round(converter.points, ks, resolution_v, prior_lsb_v)
+            if spread:
+                converter.convert(sorted(set(spread)))
+                continue
         guess = guesses(converter.points, ks, mismatch, prior_lsb_v)
         inputs = []
         for k in ks:

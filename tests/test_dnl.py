@@ -336,3 +336,22 @@ def test_a_deck_that_disagrees_twice_fails(monkeypatch):
     converter = Flaky(bad=2)
     with pytest.raises(MeasurementError, match="round0_again"):
         converter.convert([converter.known.transition(k) for k in (255, 512)])
+
+
+def test_threshold_round_spreads_the_placements_across_the_bounds():
+    weights, offset = binary()
+    known = Known(weights, offset, first=1.2 * 0.98 * LSB, later=1.2 * 0.98 * LSB)
+    known.convert([dnl_bench.prior(k) for k in KS])
+    low, high = tr.threshold_bounds(known.points, range(tr.BITS))
+    placed = dnl_bench.threshold_round(known.points, KS, LSB / 16)
+    assert len(placed) == len(KS)
+    # a threshold higher by d places a transition lower by d over the attenuation
+    spread = [v - known.transition(k) for v, k in zip(placed, KS)]
+    assert max(spread) - min(spread) == pytest.approx((high - low) / 0.98 * (len(KS) - 1) / (len(KS) + 1), rel=1e-6)
+    assert min(abs(value) for value in spread) < (high - low) / 0.98 / (len(KS) + 1)
+
+
+def test_threshold_round_leaves_narrow_bounds_alone():
+    known = Known(*binary())
+    measure(known)
+    assert dnl_bench.threshold_round(known.points, KS, LSB / 16) is None

@@ -350,3 +350,37 @@ DAC, at the board's settings (chgtol 1e-15, 2 ns step limit).
 - The bench also compares the comparator's threshold at the first decision,
   minus the mean cycle-0 residue of the two conversions that bracket transition
   512, with that of the last decision, the same for the eight odd transitions.
+
+## A deck that converted wrong by its own path
+
+Under signoff, decks of the DNL bench gave a first conversion whose code its own
+residues contradict: at ss_1v62_m40 an input at about -589.9 mV read 438 where
+its residues follow the trial path of 255 (216.7 LSB apart), and at
+ff_1v98_125 an input at -587.4 mV read 0 (384.1 LSB apart). The residue of the
+second cycle already sat 378 LSB from every code's level, so the DAC held no code
+at all. In one ss deck four later conversions were wrong too.
+
+Each wrong deck gave the same wrong conversion every time it ran under signoff,
+and the right one in every run by hand, so the cause was sought in how ngspice
+was started. On the ff deck (2026-12-23, each run 24 conversions):
+
+| ngspice run as | Code of conversion 0 |
+|---|---|
+| `signoff sim` (bench, twice) | 0 |
+| by hand in another folder, the deck copied there: bare, with signoff's start-up file, with its environment (OMP_NUM_THREADS, OPENBLAS_NUM_THREADS, TMPDIR), with stdin closed, through Python's subprocess | 254 |
+| by hand, in the run folder, the deck named by its absolute path | 0 |
+| by hand, in another folder, the same absolute path | 0 |
+| by hand, in the run folder, the deck named relative to it | 254 |
+| by hand, copies at paths of the same length and 8 characters longer | 254 |
+
+So the result followed the path by which the deck was named, not its length,
+its folder's files or the environment; ngspice keeps the deck's folder as its
+input directory, which the decks never use, since every include is absolute.
+Why that path changes the transient was not found. `spicedeck.run` now names
+every deck relative to its folder, which it already ran in, so a deck's result
+no longer depends on where the project is cloned. The DNL bench also checks
+each conversion's residues against its own code's trial levels on an ideal DAC
+(within 16 LSB; gain, offset and bit errors leave 3.7 LSB at most) and runs a
+deck that fails once more under another name, printing it as
+`decks_run_again`; a second failure fails the bench. The other converter
+benches read codes only and carry no such check.

@@ -61,7 +61,14 @@ the agreement bench (computed, not run).
 - The pedestal is read on a 1.7 pF stand-in and used in volts.
 - The comparator offset is found by a bisection of ten halvings over ±40 mV,
   each a single decision from the operating point, so it is resolved to 0.08 mV
-  and holds no kickback or memory of earlier decisions.
+  and holds no kickback or memory of earlier decisions. The model applies that
+  one offset to every decision. In the converter the first decision comes 31 ns
+  after the preamplifier's tail clamp opens; the DNL bench compares its
+  threshold with the last decision's within one run without mismatch and finds
+  them within 0.03 LSB of each other at every corner (the note on the converter
+  benches, "DNL at the major carries"), under the 0.1 LSB at which the model
+  would take the difference as an offset of its first decision, so the model
+  has none.
 - Comparator noise is the preamplifier's input-referred `.noise` over 1 kHz to
   10 GHz, which ngspice cannot give for the clocked latch. It is an estimate and
   is printed as one.
