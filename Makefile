@@ -9,14 +9,15 @@ include model/model.mk
 all: cosim layout model
 
 # LOGIC FOR D_COSIM
-# vlnggen names its library after a .v argument and reads bit i of a port with
-# (1 << i), which is wrong past bit 31, so it gets a link and a patched shim.
+# vlnggen names its library after a .v argument, so it gets a link, and its shim
+# gets the changes of rtl/cosim_shim.sed: bits past 31, and the first outputs that
+# d_cosim could drop.
 cosim: $(COSIM)/sar_cosim.so
 
-$(COSIM)/shim/verilator_shim.cpp: $(NGSPICE_SHARE)/scripts/src/verilator_shim.cpp
+$(COSIM)/shim/verilator_shim.cpp: $(NGSPICE_SHARE)/scripts/src/verilator_shim.cpp rtl/cosim_shim.sed
 	mkdir -p $(COSIM)/shim
 	cp -r $(NGSPICE_SHARE)/scripts/src/ngspice $(NGSPICE_SHARE)/scripts/src/verilator_main.cpp $(COSIM)/shim/
-	sed 's/(1 << /(1ULL << /g' $< > $@
+	sed -f rtl/cosim_shim.sed $< > $@
 
 $(COSIM)/sar_cosim.so: rtl/sar_cosim.sv rtl/sar_logic.sv $(COSIM)/shim/verilator_shim.cpp
 	rm -rf $(COSIM)/sar_cosim_obj_dir $@
@@ -92,13 +93,16 @@ noise-margin-signoff: all
 	signoff run benches/noise_margin.toml
 
 # DNL AT THE MAJOR CARRIES, OUTSIDE CI
-# dnl-mismatch: the DNL row's two mismatch draws at tt, with typical beside them
-# (build/dnl_mismatch). dnl-check: transitions 511 and 512 at tt bisected plainly
-# to 1/64 LSB beside the DNL bench, which must agree within 1/16 LSB
-# (build/dnl_check).
-.PHONY: dnl-mismatch dnl-check
-dnl-mismatch: all
-	signoff sim benches/dnl_margin.toml dnl --corner tt --samples 2 --out build/dnl_mismatch
+# dnl-margin: the DNL rows of benches/dnl_margin.toml at the three corners and in
+# the two mismatch draws at tt (build/dnl_margin). dnl-margin-signoff: every row
+# and fault of that configuration, those of the main configuration with them.
+# dnl-check: transitions 511 and 512 at tt bisected plainly to 1/64 LSB beside the
+# DNL bench, which must agree within 1/16 LSB (build/dnl_check).
+.PHONY: dnl-margin dnl-margin-signoff dnl-check
+dnl-margin: all
+	signoff sim benches/dnl_margin.toml dnl --samples 2 --out build/dnl_margin
+dnl-margin-signoff: all
+	signoff run benches/dnl_margin.toml
 dnl-check: all
 	signoff sim benches/dnl_margin.toml dnl dnl_plain --corner tt --samples 0 --out build/dnl_check
 	python3 scripts/dnl_bench.py --compare build/dnl_check/spec/dnl/tt/command.log build/dnl_check/spec/dnl_plain/tt/command.log
