@@ -378,29 +378,35 @@ circuit: the rows below are benches and the runs that cover the findings.
        767, 768, 479 and 480 by the converter's codes to 1/16 LSB, each round
        placed from the DAC residues of the rounds before it. Rows
        ``dnl_major_carries_typical`` (tt) and ``dnl_major_carries_corners``
-       (ss_1v62_m40, ff_1v98_125) hold the largest \|DNL\| at 0.5 LSB; the
-       draws run outside CI (``make dnl-mismatch``).
-     - The fault ``msb_driver_narrow`` (that pull-up at 1.2 um) fails the
-       typical row; on a patched copy before it was planted, the bench read
-       DNL -1.0 at 256 and the convert bench 0.36 LSB. ``make dnl-check``
+       (ss_1v62_m40, ff_1v98_125) hold the largest \|DNL\| at 0.5 LSB. With
+       the draws they run outside CI (``benches/dnl_margin.toml``, ``make
+       dnl-margin``): at the three corners with their fault they took about 23
+       CPU-minutes of a CI run that reached 170 of its 150.
+     - The fault ``msb_driver_narrow`` (that pull-up at 1.2 um) failed the
+       typical row in the CI run on a clean clone of 934e7d6 (code 256
+       missing, 1.0 LSB); on a patched copy the convert bench read 0.36 LSB. ``make dnl-check``
        agrees with a plain bisection within 0.026 LSB. The section "DNL at the
        major carries" of ``doc/notes/converter-benches.md``.
    * - DR25
-     - Under signoff, decks of the DNL bench at ss_1v62_m40 and ff_1v98_125
-       gave a first conversion whose code its own residues contradict by
-       hundreds of LSB, the same every time they ran. Run by hand the same
-       deck converted right unless it was named by its absolute path in the
-       run folder. Why the path changes the transient was not found.
+     - Under signoff, decks of the DNL bench at ss_1v62_m40 and ff_1v98_125,
+       and in one CI run the supply-noise deck at ff_1v98_125 (a 90 LSB shift),
+       converted a first input to a code that its own residues contradict by
+       hundreds of LSB, the same every time in the same folder. d_cosim keeps
+       the outputs it last sent in event memory it never clears and sends only
+       values that differ from it, so a logic output's first change could be
+       dropped, depending on what the deck's paths had left in that memory.
      - major
-     - ``spicedeck.run`` names every deck relative to the folder it runs in,
-       so no deck's result depends on where the project is cloned. The DNL
-       bench checks every conversion's residues against its own code's trial
-       levels, runs a deck that fails once more under another name and prints
-       it, and fails on a second failure. The other converter benches read
-       codes only and are not checked (open point below).
-     - The table in the section "A deck that converted wrong by its own path"
-       of ``doc/notes/converter-benches.md``; the convert bench at
-       ss_1v62_m40 gave the same 32 codes named either way; tests
+     - The shim's first step sends every output low, the level the nodes
+       start at (``rtl/cosim_shim.sed``). ``spicedeck.run`` names each deck
+       relative to its folder. The DNL bench checks every conversion's
+       residues against its own code's trial levels, runs a deck that fails
+       once more under another name and prints it, and fails on a second
+       failure. The other converter benches read codes only (open point
+       below).
+     - The section "Logic outputs that d_cosim dropped" of
+       ``doc/notes/converter-benches.md``: the CI run's supply-noise deck read
+       0, 438 and 934 again in its own folder and 90, 511 and 935 with the
+       repaired shim; tests
        ``test_a_deck_that_disagrees_once_runs_again_and_says_so`` and
        ``test_a_deck_that_disagrees_twice_fails``; the figure
        ``dnl.decks_run_again`` of each run.
@@ -422,7 +428,7 @@ circuit: the rows below are benches and the runs that cover the findings.
        mismatch, whose decks share one netlist. The mismatch draws of the DNL
        row stand on their own.
      - ``first_last_difference_lsb`` at the three corners without mismatch;
-       ``make dnl-mismatch``.
+       ``make dnl-margin``.
 
 Open points
 -----------
@@ -440,12 +446,12 @@ Open points
   figures were compared (``doc/notes/comparator.md``). The converter decks'
   settings are judged on bisected transitions at levels 448 and 576 only
   (DR22); other levels were not bisected.
-- A deck named by its absolute path in a signoff run folder converted wrong,
-  and named relative to it converted right (DR25); the cause inside ngspice was
-  not found. Every deck is now named relative to its folder. The convert,
-  supply-noise, overrange and power benches read codes only and would not
-  notice such a conversion; their figures have been equal from one CI run to
-  the next.
+- d_cosim dropped first output changes where its uncleared memory happened to
+  hold the new value (DR25); the shim now sends every output low first. The
+  convert, supply-noise, overrange and power benches read codes only and would
+  not notice a dropped output; before the repair their figures had been equal
+  from one CI run to the next, and one CI run read a 90 LSB supply-noise shift
+  from it.
 - The model takes the comparator's input charge from one run at +1.2 V and fills
   each leg's table from the other leg, and refers the charge to the 1.7 pF of the
   charge bench's stand-in. Both are approximations of the model, listed in

@@ -59,10 +59,10 @@ class Converter:
             name = f"round{self.decks}"
             parameters = {f"vd{index}": f"{v:.12g}" for index, v in enumerate(chunk)}
             deck = spicedeck.compose(DECK, parameters, {"conversions": str(len(chunk))})
-            # Under signoff, a deck twice gave a conversion whose code and residues
-            # disagree by hundreds of LSB, and the same deck run again gave consistent
-            # conversions (the note on the converter benches). Such a deck runs once
-            # more, and is said so; a second disagreement fails.
+            # A conversion whose code and residues disagree by hundreds of LSB came from
+            # logic outputs that d_cosim dropped, before the shim sent every output low
+            # at its first step (the note on the converter benches). Such a deck runs
+            # once more, and is said so; a second disagreement fails.
             try:
                 points = self.run(name, deck, chunk)
             except tr.MeasurementError as error:

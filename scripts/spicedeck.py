@@ -82,10 +82,7 @@ def run(decks, folder, minutes=20, jobs=1):
         deck = folder / f"{name}.sp"
         deck.write_text(text)
         try:
-            # The deck is named relative to its folder. Given by its absolute path in a
-            # signoff run folder, one DNL deck converted its first input to a code that
-            # its own residues contradict, every time, and named relative to the same
-            # folder it converted right (the note on the converter benches).
+            # The deck is named relative to the folder it runs in.
             done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=minutes * 60)
         except subprocess.TimeoutExpired:
             raise SimulationError(f"{name}: ngspice ran past {minutes} minutes") from None

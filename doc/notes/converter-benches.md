@@ -351,7 +351,63 @@ DAC, at the board's settings (chgtol 1e-15, 2 ns step limit).
   minus the mean cycle-0 residue of the two conversions that bracket transition
   512, with that of the last decision, the same for the eight odd transitions.
 
-## A deck that converted wrong by its own path
+### The check against a plain bisection
+
+`make dnl-check` runs the bench at tt without mismatch beside `dnl_plain`, which
+converts both ends of a window of +/- 1 LSB about transitions 511 and 512 and then
+halves each bracket once a deck, to 1/64 LSB or less, and compares the two. Run on
+c9e2d63 with the fix of 7bd072b (2026-12-23, schematic blocks with the extracted
+DAC):
+
+| Transition | DNL bench | Plain bisection | Difference |
+|---|---|---|---|
+| 511 | -2.22362 mV | -2.28099 mV | +0.0250 LSB |
+| 512 | -0.06798 mV | -0.00895 mV | -0.0258 LSB |
+
+The bench's brackets are 0.059 LSB wide and the plain ones 0.008 LSB, so both
+transitions agree within their brackets, and within the 1/16 LSB that the check
+asks. The plain bisection took 18 conversions in 8 decks (190 CPU-seconds), the
+bench 24 in 2 (235 CPU-seconds) for all twelve transitions.
+
+### Cost, and the draws outside CI
+
+A conversion costs about 10 CPU-seconds per simulated microsecond alone at every
+corner (12 conversions, 12.25 us: 122, 123 and 117 CPU-seconds at tt, ss_1v62_m40
+and ff_1v98_125), and a deck adds 0.25 us to its conversions. Every transition
+needs at least two conversions, one either side within 1/16 LSB, so a run costs
+at least 24 conversions. Measured with `signoff sim` at one corner a run, several
+runs side by side on 8 cores (2026-12-23):
+
+| Bench as it was | Run | Conversions | Decks | CPU-seconds |
+|---|---|---|---|---|
+| resolution planned from each round's placed LSB | tt | 43 | 3 | 425 |
+| the same | ff_1v98_125 | 35 | 4 | 349 |
+| resolution held for the whole search | tt | 31 | 2 | 331 |
+| the same | ss_1v62_m40 | 33 | 2 | 355 |
+| first round at the corner's recorded LSB | tt | 24 and 25 | 2 and 3 | 235 to 286 |
+| the same, mismatch draws 1 and 2 | tt | 85 and 87 | 5 | 888 and 909 |
+| with a threshold round for the draws | tt, draws 1 and 2 | 48 and 52 | 3 and 4 | 509 and 559 |
+
+Three attempts made the bench cheaper: holding the planned resolution through
+the search, so that a bracket planned in one round is not judged too wide in the
+next; a first round at an LSB recorded for each corner, so that most transitions
+close with one more conversion; and, for the draws, a second round that places
+one conversion a transition at thresholds spread across the bounds that the first
+round's decisions put on the comparator's offset, which a draw moves by more than
+an LSB. Beside them, the supply-noise bench's quiet search is now placed from its
+first deck's residues without mismatch, which saves three of its five search
+decks in each of the three runs without mismatch.
+
+The three corners and the fault `msb_driver_narrow` (which reruns the typical row)
+run in CI. The two draws, about 1070 CPU-seconds alone and so about 23
+CPU-minutes at CI's contention, do not fit within 150 CPU-minutes with them, and
+run by `make dnl-mismatch`; `signoff/pending` keeps the row
+`dnl_major_carries_mismatch` open with its figures. The command of `make
+dnl-mismatch` on 7bd072b with the threshold round of 934e7d6 (2026-12-23) read
+0.342 LSB (code 511) and 0.084 LSB in the two draws at tt, and 0.059 LSB without
+mismatch.
+
+## Logic outputs that d_cosim dropped
 
 Under signoff, decks of the DNL bench gave a first conversion whose code its own
 residues contradict: at ss_1v62_m40 an input at about -589.9 mV read 438 where
@@ -373,14 +429,26 @@ was started. On the ff deck (2026-12-23, each run 24 conversions):
 | by hand, in the run folder, the deck named relative to it | 254 |
 | by hand, copies at paths of the same length and 8 characters longer | 254 |
 
-So the result followed the path by which the deck was named, not its length,
-its folder's files or the environment; ngspice keeps the deck's folder as its
-input directory, which the decks never use, since every include is absolute.
-Why that path changes the transient was not found. `spicedeck.run` now names
-every deck relative to its folder, which it already ran in, so a deck's result
-no longer depends on where the project is cloned. The DNL bench also checks
-each conversion's residues against its own code's trial levels on an ideal DAC
-(within 16 LSB; gain, offset and bit errors leave 3.7 LSB at most) and runs a
-deck that fails once more under another name, printing it as
-`decks_run_again`; a second failure fails the bench. The other converter
-benches read codes only and carry no such check.
+So the result followed the paths that the deck and its run folder carry, not
+their length, the folder's files or the environment, and only at the first
+conversions of a deck. That pointed at memory that ngspice never initialises.
+d_cosim, the code model that runs the logic, keeps the outputs it last sent in
+XSPICE event memory that it allocates without clearing, and sends a new output
+value only where it differs from that memory. Where the memory happened to hold
+the new value, a logic output's first change was dropped, and the DAC or the
+data pins kept the low level that d_cosim's initialisation gives them. What the
+memory holds depends on what was allocated before it, which the paths move.
+
+The project builds ngspice's Verilator shim with changes (`rtl/cosim_shim.sed`,
+applied by the Makefile), and its first step now sends every output low, the
+level the nodes already have, so that d_cosim's memory agrees with them before
+the logic's own values follow. In the clean clone of the CI run on 934e7d6, the
+supply-noise deck at ff_1v98_125 that had read 0, 438 and 934 read the same
+again when run in its run folder as signoff runs it, and 90, 511 and 935 with
+the repaired shim, in the same folder; its other decks read the same codes
+either way. `spicedeck.run` also names every deck relative to the folder it
+runs in. The DNL bench keeps its check of each conversion's residues against
+its own code's trial levels on an ideal DAC (within 16 LSB; gain, offset and
+bit errors leave 3.7 LSB at most): a deck that fails it runs once more under
+another name and is printed as `decks_run_again`, and a second failure fails
+the bench. The other converter benches read codes only and carry no such check.
