@@ -457,10 +457,12 @@ Open points
   charge bench's stand-in. Both are approximations of the model, listed in
   ``doc/notes/model.md``; the agreement bench reads 1 LSB, at its limit, at two
   levels whose inputs lie within a quarter LSB of a transition.
-- CI took 121.5 CPU-minutes and 19.3 minutes of wall time on a clean clone of
-  362e47e (127.9 and 21.3 on 7b958de), with the linearity rows with supply
-  noise added (101.9 and 16.1 on f3241a8). The half-LSB supply-noise rows and their fault, about 44
-  CPU-minutes and more, do not fit within 150 and run outside CI (M3). The idle_first bench took 5.2 CPU-minutes over its four conditions on
+- CI took 127.4 CPU-minutes and 20.5 minutes of wall time on a clean clone of
+  4a66f54 (121.5 and 19.3 on 362e47e, 101.9 and 16.1 on f3241a8 before the
+  linearity rows with supply noise). The half-LSB supply-noise rows and their fault, about 44
+  CPU-minutes and more, do not fit within 150 and run outside CI (M3), and
+  so do the DNL rows at the major carries with their draws and fault, which
+  took CI to 170 CPU-minutes in a run on 934e7d6 (DR24). The idle_first bench took 5.2 CPU-minutes over its four conditions on
   an idle machine, above the 5 minutes it was planned at. Its 50 us of reset at
   ff, 125 C and AVDD 1.62 V cannot be shortened to 30 us, where a switch left
   tracking in reset no longer moves the first code, and its twelve conversions

@@ -63,7 +63,7 @@ where each comes from:
 | Linearity after a two-point fit, every corner | ±2 LSB | 0.29 LSB | tt | convert | schematic |
 | Offset, untrimmed (reported) | none | -0.013 to +0.115 LSB | | convert | schematic |
 | Gain error, untrimmed (reported) | none | 2.09 to 2.57 % | | convert | schematic |
-| Code shift with supply noise | 1 LSB | 1 LSB | tt and ss_1v62_m40 (0 at ff_1v98_125) | supply_noise | schematic |
+| Code shift with supply noise | 1 LSB | 1 LSB | tt (0 at ss_1v62_m40 and ff_1v98_125) | supply_noise | schematic |
 | Linearity with both supplies noisy, typical (own row) | ±1 LSB | 0.11 LSB | tt | convert_noise | schematic |
 | Linearity with both supplies noisy, every corner (own row) | ±2 LSB | 0.25 LSB | ff_1v98_125 | convert_noise | schematic |
 | Comparator decision for 1 mV | 8 ns | 1.29 ns | ss_1v62_m40 | comparator | schematic |
@@ -119,7 +119,10 @@ which ends in SIGNOFF PASS: DRC and LVS clean, DNL of the extracted array
 32nd code within 0.981 to 0.996 LSB. Five planted faults run in CI (`tests/faults/`):
 a comparator latch at long channel, a bottom net routed under the bridge, a bridge
 entered two units wide (it takes the model's SNDR to 38 dB), a SAR trial bit set
-one cycle late, and a reset that leaves the converter tracking.
+one cycle late, and a reset that leaves the converter tracking. Two more run
+outside CI with the rows they are aimed at: top_m_p drawn along the AVDD strap,
+and bit 9's pull-up in the DAC driver drawn 1.2 um wide for 12, which leaves
+code 256 missing.
 
 Open items (`signoff/pending`): the half-LSB supply-noise rows, which convert
 each supply-noise transition 0.5 LSB below and above it in all eight noise
@@ -129,7 +132,15 @@ noise-margin`). Their fault, top_m_p drawn along the AVDD strap, is aimed at
 them and so is not run in CI either. `make noise-margin-signoff` on 57495f4,
 every row and fault of both configurations, ended in SIGNOFF PASS: no code
 moved at any corner or draw, and the fault moved 2 codes at ff_1v98_125 and 1
-at tt while the specification's supply-noise row read 0.
+at tt while the specification's supply-noise row read 0. The DNL rows at the
+major carries, which bracket every transition of codes 255, 256, 511, 512, 767,
+768, 479 and 480 on the transistor converter to 1/16 LSB, run outside CI too
+(`benches/dnl_margin.toml`, `make dnl-margin`): with their fault they took
+about 23 CPU-minutes of a CI run that reached 170 of its 150. On 449778c they
+read 0.059, 0.000 and 0.060 LSB at tt, ss_1v62_m40 and ff_1v98_125 and 0.342
+and 0.084 LSB in two draws at tt, within 0.5, and the CI run on 934e7d6, which
+still ran them, caught their fault (DNL -1 at code 256) while the linearity
+rows passed.
 
 ## Setting up and running
 
@@ -169,7 +180,11 @@ chose the converter decks' settings (`doc/notes/converter-benches.md`).
 (about 33 minutes on 8 cores) and writes `doc/notes/supply-noise-shifts.md`;
 `make noise-margin` runs the half-LSB rows at the three corners with their
 draws (about 17 minutes), and `make noise-margin-signoff` runs every row and
-fault of both configurations, that fault too (54 minutes). `make plots` redraws the datasheet's
+fault of both configurations, that fault too (54 minutes). `make dnl-margin`
+runs the DNL rows of `benches/dnl_margin.toml` at the three corners and in two
+mismatch draws at tt (about 10 minutes on 8 cores), `make dnl-margin-signoff`
+every row and fault of that configuration, and `make dnl-check` compares the DNL
+bench with a plain bisection of transitions 511 and 512. `make plots` redraws the datasheet's
 curves from the last whole signoff run.
 
 ## Sign-off
@@ -183,24 +198,30 @@ configurations now end in SIGNOFF PASS.
 
 CI (`.ci/run`) installs the system and Python packages, builds the logic library,
 the DAC array's GDS and the model, runs `make check` and prints `signoff/pending`.
-Its last whole run, `time bash .ci/run` on a fresh clone of commit 362e47e
+Its last whole run, `time bash .ci/run` on a fresh clone of commit 4a66f54
 beside `../shared`, with an empty HOME and CI=true on an 8-core machine, took
-19.3 minutes of wall time (1160 s by its own count) and 121.5 minutes of CPU
-time (120.1 user and 1.4 system, all processes), with every figure equal to
-that of the run on 7b958de (21.3 minutes, 127.9 CPU-minutes). Every figure of
-the rows that were there before equals that of the run on f3241a8 (16.1
-minutes, 101.9 CPU-minutes); the 20 to 26 CPU-minutes more are mostly the
-convert bench with supply noise at three corners. Runs of the same benches have
-varied by about 15 % in CPU time. In the last run the spec rows of `signoff run
-signoff/yelcap_sar.toml` took 978 s of wall time, its four faults 138 s and
-`signoff run signoff/dac_array.toml` about
-20 s. Most of the CPU time goes to the
+20.5 minutes of wall time (1228 s by its own count) and 127.4 minutes of CPU
+time (126.0 user and 1.5 system, all processes), and both configurations ended
+in SIGNOFF PASS. Every figure of its report equals that of the run on 362e47e
+(19.3 minutes, 121.5 CPU-minutes) but three: the largest Vgs and Vgd of the
+first conversion after idle at tt, 1.9072 and 1.9241 V against 1.9069 and
+1.9238 V (the largest at any corner unchanged at 2.0254 and 2.0244 V), and the
+total power, 75.111 against 75.112 uW. Those runs start from the idle operating
+point and moved with the shim's repair (`doc/notes/converter-benches.md`,
+"Logic outputs that d_cosim dropped"); the supply-noise row still reads 1 LSB,
+now at tt alone. A run on 934e7d6 with the DNL rows at the three corners and
+their fault in CI took 28.9 minutes and 170 CPU-minutes, and every converter
+bench of it took 25 to 30 % more wall time than on 362e47e, so those rows run
+outside CI. Runs of the same benches have varied by about 15 % in CPU time. In
+the last run the spec rows of `signoff run signoff/yelcap_sar.toml` took 1023 s
+of wall time, its four faults 160 s and `signoff run signoff/dac_array.toml`
+about 20 s. Most of the CPU time goes to the
 converter transients (supply_noise with its mismatch draws, then convert and
 convert_noise, idle_first, agreement, overrange, dr1_top_l and power) and to the fifteen
 model_linearity runs, each of which simulates its own block decks. The
 idle_first bench alone took 5.2 CPU-minutes over its four conditions on an
 otherwise idle machine. On a 2-core machine the same CPU time gives about 65 to
-75 minutes of wall time. The commit after 362e47e changes only documents.
+75 minutes of wall time.
 
 ## Files
 

@@ -103,10 +103,11 @@ start at least 10 us after AVDD reaches 1.62 V.
 |---|---|---|---|---|
 | Linearity after a two-point fit, typical | ±1 LSB | 0.29 LSB | tt | schematic |
 | Linearity after a two-point fit, every corner | ±2 LSB | 0.29 LSB | tt | schematic |
-| Code shift with supply noise | 1 LSB | 1 LSB, inputs within 3/32 LSB of a transition | tt, ss_1v62_m40 | schematic |
+| Code shift with supply noise | 1 LSB | 1 LSB, inputs within 3/32 LSB of a transition | tt | schematic |
 | Linearity with both supplies noisy, typical (own row) | ±1 LSB | 0.11 LSB | tt | schematic |
 | Linearity with both supplies noisy, every corner (own row) | ±2 LSB | 0.25 LSB | ff_1v98_125 | schematic |
 | Transition shift with supply noise, bisected (make target, no limit) | none | within 3/32 LSB | every corner | schematic |
+| DNL at the major carries, bisected (own rows, make target) | ±0.5 LSB | 0.060 LSB | ff_1v98_125 | schematic, extracted DAC |
 | Comparator decision for 1 mV | 8 ns | 1.29 ns | ss_1v62_m40 | schematic |
 | Preamplifier input noise, .noise estimate at 125 C | 0.7 mV rms | 0.36 mV rms | ff_1v98_125 | schematic |
 | DNL, five mismatch draws a corner | ±0.5 LSB | 0.30 LSB | tt | model |
@@ -186,6 +187,31 @@ single-code error (`max_single_error_lsb`) is the same error taken for each of
 the 32 conversions against the same line, so it also holds each conversion's
 quarter-LSB offset and the quantization of one code, and it gates nothing.
 
+## DNL at the major carries (schematic, extracted DAC)
+
+The DNL bench (`make dnl-margin`, outside CI for its CPU time, as the README's
+open items say) brackets every transition of codes 255, 256, 511, 512, 767, 768,
+479 and 480 by the converter's own codes to 1/16 LSB, each round of conversions
+placed from the DAC residues of the rounds before it; a width is the difference
+of two bracket middles, so each is good to 1/16 LSB, and the LSB is the end-point
+LSB of transitions 255 and 769. Run on 449778c, 2026-12-23, without mismatch:
+
+| Corner | 255 | 256 | 511 | 512 | 767 | 768 | 479 | 480 | Largest \|DNL\| | First against last threshold |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.000 | 1.000 | 0.941 | 1.000 | 0.941 | 1.000 | 0.941 | 1.000 | 0.059 LSB | +0.025 LSB |
+| ss_1v62_m40 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 0.000 LSB | -0.000 LSB |
+| ff_1v98_125 | 1.059 | 1.000 | 1.000 | 1.059 | 0.940 | 1.059 | 1.000 | 1.059 | 0.060 LSB | +0.034 LSB |
+
+Widths read in steps of about 0.06 LSB, the width of a bracket, so a width of
+1.000 says only that the code is within 1/16 LSB of one LSB wide. The last
+column is the comparator's threshold at the first decision (set by transition
+512) less the mean threshold at the last decision (the eight odd transitions),
+each minus the mean residue of the two conversions that bracket its transition,
+in LSB at top_m. It lies within 0.1 LSB at every corner, so the model keeps one
+comparator offset for every decision. In the two mismatch draws at tt the
+largest \|DNL\| read 0.342 LSB (code 511) and 0.084 LSB (same run). `make dnl-check` agrees with a plain
+bisection of transitions 511 and 512 to 1/64 LSB within 0.026 LSB.
+
 ## Model against transistors
 
 The agreement bench converts the same eight levels once each on the transistors
@@ -220,8 +246,10 @@ convert bench's gain error of 2.26 % gives ±1.1735 V.
 The supply_noise bench converts three DC inputs, each placed within 3/32 LSB of a
 code transition by a quiet search, with 50 mV peak at 1 MHz on AVDD and a 100 mV
 square wave at 8 MHz with 2 ns edges on DVDD, at two phases. The largest code
-shift is 1 LSB at tt and ss_1v62_m40 and 0 at ff_1v98_125, and 1 LSB or less in
-each of two mismatch draws at every corner (CI run). Because the inputs sit
+shift is 1 LSB at tt and 0 at ss_1v62_m40 and ff_1v98_125, and 1 LSB or less in
+each of two mismatch draws at every corner (CI run on 4a66f54; without mismatch
+the quiet search now places each transition from its first deck's residues, and
+ss_1v62_m40 read 1 LSB before). Because the inputs sit
 beside transitions, a shift of one code is the expected reading, so the figures
 below resolve the shift itself.
 
@@ -257,7 +285,7 @@ draw, so no shift passes half an LSB either way.
 
 The convert bench with both disturbances on at each corner's worst condition
 (`convert_noise`) holds linearity with noisy supplies (CI runs on clean clones
-of 7b958de and 362e47e, equal; the quiet column is the convert bench of the same runs):
+of 7b958de, 362e47e and 4a66f54, equal; the quiet column is the convert bench of the same runs):
 
 | Corner | Condition | Largest error of a mean code | Quiet (convert) |
 |---|---|---|---|

@@ -398,14 +398,35 @@ an LSB. Beside them, the supply-noise bench's quiet search is now placed from it
 first deck's residues without mismatch, which saves three of its five search
 decks in each of the three runs without mismatch.
 
-The three corners and the fault `msb_driver_narrow` (which reruns the typical row)
-run in CI. The two draws, about 1070 CPU-seconds alone and so about 23
-CPU-minutes at CI's contention, do not fit within 150 CPU-minutes with them, and
-run by `make dnl-mismatch`; `signoff/pending` keeps the row
-`dnl_major_carries_mismatch` open with its figures. The command of `make
-dnl-mismatch` on 7bd072b with the threshold round of 934e7d6 (2026-12-23) read
-0.342 LSB (code 511) and 0.084 LSB in the two draws at tt, and 0.059 LSB without
-mismatch.
+In the CI run on a clean clone of 934e7d6 the bench ran at the three corners and
+its fault `msb_driver_narrow` reran the typical row: 340, 351 and about 250
+CPU-seconds (the ff run stopped on a dropped logic output, see the next section)
+and 412 for the fault, about 23 CPU-minutes, and CI took 170 CPU-minutes
+against its 150 (28.9 minutes of wall time). Every converter bench of that run
+took 25 to 30 % more wall time than in the run on 362e47e, so CI without the
+DNL bench would have been near its limit too. The DNL rows, their fault and
+the draws therefore run outside CI, in `benches/dnl_margin.toml`: `make
+dnl-margin` runs every row at its corners and draws, `make dnl-margin-signoff`
+every row and fault of that configuration. `signoff/pending` keeps them open
+with their figures.
+
+`make dnl-margin` on 449778c (2026-12-23, the repaired shim, five runs side by
+side on 8 cores):
+
+| Run | Largest \|DNL\| | Worst code | First against last threshold | Conversions | Decks | CPU-seconds |
+|---|---|---|---|---|---|---|
+| tt | 0.059 LSB | 479 (511 and 767 alike) | +0.025 LSB | 24 | 2 | 271 |
+| ss_1v62_m40 | 0.000 LSB | none | -0.000 LSB | 24 | 2 | 276 |
+| ff_1v98_125 | 0.060 LSB | 767 | +0.034 LSB | 24 | 2 | 272 |
+| tt, draw 1 | 0.342 LSB | 511 | -0.002 LSB | 48 | 3 | 514 |
+| tt, draw 2 | 0.084 LSB | 255 | +0.032 LSB | 52 | 4 | 556 |
+
+Every row passes its 0.5 LSB. The widths read in steps of about 0.06 LSB, the
+width of a bracket: at ss_1v62_m40 every bracket fell on the same side of the
+recorded LSB's grid, so every width reads 1.000 and the DNL 0.000, which says
+only that each code is within 1/16 LSB of an LSB wide. The first decision's
+threshold lies within 0.04 LSB of the last decisions' at every corner, under
+the 0.1 LSB at which the model would take an offset of its first decision.
 
 ## Logic outputs that d_cosim dropped
 
