@@ -221,7 +221,8 @@ convert_noise, idle_first, agreement, overrange, dr1_top_l and power) and to the
 model_linearity runs, each of which simulates its own block decks. The
 idle_first bench alone took 5.2 CPU-minutes over its four conditions on an
 otherwise idle machine. On a 2-core machine the same CPU time gives about 65 to
-75 minutes of wall time.
+75 minutes of wall time. The commit after 4a66f54 changes only documents and
+the wording of `signoff/pending`.
 
 ## Files
 
