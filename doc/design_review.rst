@@ -378,13 +378,14 @@ circuit: the rows below are benches and the runs that cover the findings.
        767, 768, 479 and 480 by the converter's codes to 1/16 LSB, each round
        placed from the DAC residues of the rounds before it. Rows
        ``dnl_major_carries_typical`` (tt) and ``dnl_major_carries_corners``
-       (ss_1v62_m40, ff_1v98_125) hold the largest \|DNL\| at 0.5 LSB. With
-       the draws they run outside CI (``benches/dnl_margin.toml``, ``make
-       dnl-margin``): at the three corners with their fault they took about 23
+       (ss_1v62_m40, ff_1v98_125) hold the largest \|DNL\| at 0.5 LSB. The
+       typical row and its fault run in CI; the other corners and the draws
+       run outside it (``benches/dnl_margin.toml``, ``make dnl-margin``),
+       since at the three corners with the fault the bench took about 23
        CPU-minutes of a CI run that reached 170 of its 150.
-     - The fault ``msb_driver_narrow`` (that pull-up at 1.2 um) failed the
-       typical row in the CI run on a clean clone of 934e7d6 (code 256
-       missing, 1.0 LSB); on a patched copy the convert bench read 0.36 LSB. ``make dnl-check``
+     - The fault ``msb_driver_narrow`` (that pull-up at 1.2 um) fails the
+       typical row in CI (code 256 missing, 1.0 LSB in the run on fd540cc); on a
+       patched copy the convert bench read 0.36 LSB. ``make dnl-check``
        agrees with a plain bisection within 0.026 LSB. The section "DNL at the
        major carries" of ``doc/notes/converter-benches.md``.
    * - DR25
@@ -457,12 +458,13 @@ Open points
   charge bench's stand-in. Both are approximations of the model, listed in
   ``doc/notes/model.md``; the agreement bench reads 1 LSB, at its limit, at two
   levels whose inputs lie within a quarter LSB of a transition.
-- CI took 127.4 CPU-minutes and 20.5 minutes of wall time on a clean clone of
-  4a66f54 (121.5 and 19.3 on 362e47e, 101.9 and 16.1 on f3241a8 before the
+- CI took 134.9 CPU-minutes and 24.0 minutes of wall time on a clean clone of
+  fd540cc with the DNL row at tt and its fault (127.4 and 20.5 on 4a66f54 without them, 121.5 and 19.3 on 362e47e, 101.9 and 16.1 on f3241a8 before the
   linearity rows with supply noise). The half-LSB supply-noise rows and their fault, about 44
   CPU-minutes and more, do not fit within 150 and run outside CI (M3), and
-  so do the DNL rows at the major carries with their draws and fault, which
-  took CI to 170 CPU-minutes in a run on 934e7d6 (DR24). The idle_first bench took 5.2 CPU-minutes over its four conditions on
+  so do the DNL rows at ss_1v62_m40 and ff_1v98_125 and the draws, which with
+  the typical row and its fault took CI to 170 CPU-minutes in a run on 934e7d6
+  (DR24). The idle_first bench took 5.2 CPU-minutes over its four conditions on
   an idle machine, above the 5 minutes it was planned at. Its 50 us of reset at
   ff, 125 C and AVDD 1.62 V cannot be shortened to 30 us, where a switch left
   tracking in reset no longer moves the first code, and its twelve conversions

@@ -66,6 +66,7 @@ where each comes from:
 | Code shift with supply noise | 1 LSB | 1 LSB | tt (0 at ss_1v62_m40 and ff_1v98_125) | supply_noise | schematic |
 | Linearity with both supplies noisy, typical (own row) | ±1 LSB | 0.11 LSB | tt | convert_noise | schematic |
 | Linearity with both supplies noisy, every corner (own row) | ±2 LSB | 0.25 LSB | ff_1v98_125 | convert_noise | schematic |
+| DNL at the major carries, typical (own row) | ±0.5 LSB | 0.059 LSB | tt | dnl | schematic |
 | Comparator decision for 1 mV | 8 ns | 1.29 ns | ss_1v62_m40 | comparator | schematic |
 | Preamplifier input noise, .noise estimate at 125 C | 0.7 mV rms | 0.36 mV rms | ff_1v98_125 | preamp_noise | schematic |
 | Bias start-up after a 10 us ramp | 10 us | 8.56 us | ss_1v62_m40 | bias_startup | schematic |
@@ -116,13 +117,13 @@ the sampling switches' stress in it), also at ff, 125 C and AVDD 1.62 V after
 50 us of reset, and linearity with both supplies noisy at every corner. The drawn array has its own configuration, `signoff/dac_array.toml`,
 which ends in SIGNOFF PASS: DRC and LVS clean, DNL of the extracted array
 0.014 to 0.019 LSB against the parasitic share of 0.14 LSB, and the step at every
-32nd code within 0.981 to 0.996 LSB. Five planted faults run in CI (`tests/faults/`):
+32nd code within 0.981 to 0.996 LSB. Six planted faults run in CI (`tests/faults/`):
 a comparator latch at long channel, a bottom net routed under the bridge, a bridge
 entered two units wide (it takes the model's SNDR to 38 dB), a SAR trial bit set
-one cycle late, and a reset that leaves the converter tracking. Two more run
-outside CI with the rows they are aimed at: top_m_p drawn along the AVDD strap,
-and bit 9's pull-up in the DAC driver drawn 1.2 um wide for 12, which leaves
-code 256 missing.
+one cycle late, a reset that leaves the converter tracking, and bit 9's pull-up
+in the DAC driver drawn 1.2 um wide for 12, which leaves code 256 missing. One
+more, top_m_p drawn along the AVDD strap, runs outside CI with the rows it is
+aimed at.
 
 Open items (`signoff/pending`): the half-LSB supply-noise rows, which convert
 each supply-noise transition 0.5 LSB below and above it in all eight noise
@@ -132,15 +133,15 @@ noise-margin`). Their fault, top_m_p drawn along the AVDD strap, is aimed at
 them and so is not run in CI either. `make noise-margin-signoff` on 57495f4,
 every row and fault of both configurations, ended in SIGNOFF PASS: no code
 moved at any corner or draw, and the fault moved 2 codes at ff_1v98_125 and 1
-at tt while the specification's supply-noise row read 0. The DNL rows at the
-major carries, which bracket every transition of codes 255, 256, 511, 512, 767,
-768, 479 and 480 on the transistor converter to 1/16 LSB, run outside CI too
-(`benches/dnl_margin.toml`, `make dnl-margin`): with their fault they took
-about 23 CPU-minutes of a CI run that reached 170 of its 150. On 449778c they
-read 0.059, 0.000 and 0.060 LSB at tt, ss_1v62_m40 and ff_1v98_125 and 0.342
-and 0.084 LSB in two draws at tt, within 0.5, and the CI run on 934e7d6, which
-still ran them, caught their fault (DNL -1 at code 256) while the linearity
-rows passed.
+at tt while the specification's supply-noise row read 0. The DNL row at the
+major carries, which brackets every transition of codes 255, 256, 511, 512, 767,
+768, 479 and 480 on the transistor converter to 1/16 LSB, runs in CI at tt with
+its fault (0.059 LSB; the fault reads 1.0 LSB, code 256 missing). The same limit at
+ss_1v62_m40 and ff_1v98_125 and in two draws at tt runs outside CI
+(`benches/dnl_margin.toml`, `make dnl-margin`): at the three corners with the
+fault the bench took about 23 CPU-minutes of a CI run that reached 170 of its
+150. On 449778c those rows read 0.000 and 0.060 LSB at ss_1v62_m40 and
+ff_1v98_125 and 0.342 and 0.084 LSB in the two draws, within 0.5.
 
 ## Setting up and running
 
@@ -198,11 +199,13 @@ configurations now end in SIGNOFF PASS.
 
 CI (`.ci/run`) installs the system and Python packages, builds the logic library,
 the DAC array's GDS and the model, runs `make check` and prints `signoff/pending`.
-Its last whole run, `time bash .ci/run` on a fresh clone of commit 4a66f54
+Its last whole run, `time bash .ci/run` on a fresh clone of commit fd540cc
 beside `../shared`, with an empty HOME and CI=true on an 8-core machine, took
-20.5 minutes of wall time (1228 s by its own count) and 127.4 minutes of CPU
-time (126.0 user and 1.5 system, all processes), and both configurations ended
-in SIGNOFF PASS. Every figure of its report equals that of the run on 362e47e
+24.0 minutes of wall time (1440 s by its own count) and 134.9 minutes of CPU
+time (133.3 user and 1.6 system, all processes), and both configurations ended
+in SIGNOFF PASS, with the DNL row at tt and its fault. The run before it, on
+4a66f54 without them, took 20.5 minutes and 127.4 CPU-minutes. Every figure of
+that report equals that of the run on 362e47e
 (19.3 minutes, 121.5 CPU-minutes) but three: the largest Vgs and Vgd of the
 first conversion after idle at tt, 1.9072 and 1.9241 V against 1.9069 and
 1.9238 V (the largest at any corner unchanged at 2.0254 and 2.0244 V), and the
@@ -213,16 +216,15 @@ now at tt alone. A run on 934e7d6 with the DNL rows at the three corners and
 their fault in CI took 28.9 minutes and 170 CPU-minutes, and every converter
 bench of it took 25 to 30 % more wall time than on 362e47e, so those rows run
 outside CI. Runs of the same benches have varied by about 15 % in CPU time. In
-the last run the spec rows of `signoff run signoff/yelcap_sar.toml` took 1023 s
-of wall time, its four faults 160 s and `signoff run signoff/dac_array.toml`
+the last run the spec rows of `signoff run signoff/yelcap_sar.toml` took 980 s
+of wall time, its five faults 413 s and `signoff run signoff/dac_array.toml`
 about 20 s. Most of the CPU time goes to the
 converter transients (supply_noise with its mismatch draws, then convert and
 convert_noise, idle_first, agreement, overrange, dr1_top_l and power) and to the fifteen
 model_linearity runs, each of which simulates its own block decks. The
 idle_first bench alone took 5.2 CPU-minutes over its four conditions on an
 otherwise idle machine. On a 2-core machine the same CPU time gives about 65 to
-75 minutes of wall time. The commit after 4a66f54 changes only documents and
-the wording of `signoff/pending`.
+75 minutes of wall time. The commit after fd540cc changes only documents.
 
 ## Files
 

@@ -107,7 +107,7 @@ start at least 10 us after AVDD reaches 1.62 V.
 | Linearity with both supplies noisy, typical (own row) | ±1 LSB | 0.11 LSB | tt | schematic |
 | Linearity with both supplies noisy, every corner (own row) | ±2 LSB | 0.25 LSB | ff_1v98_125 | schematic |
 | Transition shift with supply noise, bisected (make target, no limit) | none | within 3/32 LSB | every corner | schematic |
-| DNL at the major carries, bisected (own rows, make target) | ±0.5 LSB | 0.060 LSB | ff_1v98_125 | schematic, extracted DAC |
+| DNL at the major carries, bisected (own rows: tt in CI, the others by make target) | ±0.5 LSB | 0.060 LSB | ff_1v98_125 | schematic, extracted DAC |
 | Comparator decision for 1 mV | 8 ns | 1.29 ns | ss_1v62_m40 | schematic |
 | Preamplifier input noise, .noise estimate at 125 C | 0.7 mV rms | 0.36 mV rms | ff_1v98_125 | schematic |
 | DNL, five mismatch draws a corner | ±0.5 LSB | 0.30 LSB | tt | model |
@@ -189,12 +189,12 @@ quarter-LSB offset and the quantization of one code, and it gates nothing.
 
 ## DNL at the major carries (schematic, extracted DAC)
 
-The DNL bench (`make dnl-margin`, outside CI for its CPU time, as the README's
-open items say) brackets every transition of codes 255, 256, 511, 512, 767, 768,
+The DNL bench (its row at tt in CI; at the other corners and in two draws by
+`make dnl-margin`, outside CI for its CPU time, as the README's open items say) brackets every transition of codes 255, 256, 511, 512, 767, 768,
 479 and 480 by the converter's own codes to 1/16 LSB, each round of conversions
 placed from the DAC residues of the rounds before it; a width is the difference
 of two bracket middles, so each is good to 1/16 LSB, and the LSB is the end-point
-LSB of transitions 255 and 769. Run on 449778c, 2026-12-23, without mismatch:
+LSB of transitions 255 and 769. Run by `make dnl-margin` on 449778c, 2026-12-23, without mismatch (the CI run on fd540cc read the same 0.059 LSB at tt):
 
 | Corner | 255 | 256 | 511 | 512 | 767 | 768 | 479 | 480 | Largest \|DNL\| | First against last threshold |
 |---|---|---|---|---|---|---|---|---|---|---|

@@ -404,11 +404,12 @@ CPU-seconds (the ff run stopped on a dropped logic output, see the next section)
 and 412 for the fault, about 23 CPU-minutes, and CI took 170 CPU-minutes
 against its 150 (28.9 minutes of wall time). Every converter bench of that run
 took 25 to 30 % more wall time than in the run on 362e47e, so CI without the
-DNL bench would have been near its limit too. The DNL rows, their fault and
-the draws therefore run outside CI, in `benches/dnl_margin.toml`: `make
-dnl-margin` runs every row at its corners and draws, `make dnl-margin-signoff`
-every row and fault of that configuration. `signoff/pending` keeps them open
-with their figures.
+DNL bench would have been near its limit too. The typical row and its fault
+therefore run in CI, where the run on fd540cc took 134.9 CPU-minutes in all, and the
+rows at ss_1v62_m40 and ff_1v98_125 and the draws run outside it, in
+`benches/dnl_margin.toml`: `make dnl-margin` runs every DNL row at its corners
+and draws, `make dnl-margin-signoff` every row and fault of that configuration.
+`signoff/pending` keeps those open with their figures.
 
 `make dnl-margin` on 449778c (2026-12-23, the repaired shim, five runs side by
 side on 8 cores):
